@@ -1,0 +1,84 @@
+Design review
+=============
+
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from a second reading of the plan and the specification, which simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - JU_BSTTL_NAND2_X1 in precharge (A_V = 0, B_V = 1, A_F = 1, B_T = 1) holds S_T = 0, while a plain S_T = !(A & B) says 1, so the logic check fails. The plain function also hides the arc A_T to S_T.
+     - Each output is its own pull-down network ANDed with A_V & B_V (SABL with CLK), positive unate in every pin, with ``precharge`` and ``legal`` keys in the signoff configuration. Verilog and Liberty use the same expressions.
+     - Not built yet. signoff's logic, liberty and arcs checks on each precharge cell, once the cells exist.
+   * - R2
+     - high
+     - The WDDL netlist maps XOR to ``sg13g2_a22o_1``, which the kit does not have.
+     - Every WDDL rail is built from ``sg13g2_and2_1`` and ``sg13g2_or2_1``. A test checks every written cell name against the kit's LEF.
+     - Not built yet. The expansion test and the Icarus run of the WDDL block come with the synthesis study.
+   * - R3
+     - medium
+     - OR2 mapped on the NAND2 cell with input and output rails swapped is a NOR2.
+     - One mapping table with NAND2, AND2, OR2, NOR2 and NOT, and a truth-table test of all four gates.
+     - Not built yet. Mapping test and Icarus run of keysub4, with the synthesis study.
+   * - R4
+     - medium
+     - The traces (2,0), (-2,0), (0,1), (0,-1) give 1.5 bits on the first PCA direction, not 2.
+     - Mutual information is reported on the first direction and on K - 1 directions. This case is a test with 1.5 and 2 bits.
+     - Not built yet. Leakage study unit tests.
+   * - R5
+     - medium
+     - SABL without the always-on NMOS and footer keeps a class-dependent inner node charge, and fights the precharge when CLK = 0.
+     - JU_SABL_AND2_X1 has the always-on NMOS between the DPDN outputs and an NMOS footer on CLK.
+     - Not built yet. SABL NSD in the leakage study and signoff's logic check.
+   * - R6
+     - high
+     - The keeper was checked only at ss 125 C, while the stack-to-keeper and precharge-to-keeper ratios are lowest at the cold skewed corners.
+     - Spec rows ``keeper_write`` and ``keeper_release`` at sf and fs, 1.08 V, -40 C and 125 C, with mismatch samples.
+     - Not built yet. The locked spec rows stand pending until the keeper bench exists.
+   * - R7
+     - medium
+     - A spacing 0.01 um under the rule in the lclayout technology file changes no gap on the routing grid, so the planted fault is not caught.
+     - The fault sets a spacing under the gap that the grid produces, its build checks that lclayout made a different cell, and the fallback runs only when lclayout reports no solution.
+     - Not built yet. The ``[[fault]]`` entry comes with the lclayout cells.
+   * - R8
+     - medium
+     - vmargin had no load condition, no ff corner and no block check.
+     - vmargin runs with S_T and S_F at the largest table load and S_V at the smallest, at every corner and over mismatch. Liberty's max_capacitance of S_T and S_F is that load. A post-route check reads the SPEF (see S1).
+     - Not built yet. The vmargin spec rows and the post-route check.
+   * - R9
+     - medium
+     - A single NAND2 making V for both the footer and S_V delays evaluation as much as S_V.
+     - S_V comes from its own NAND2 and inverter on A_V and B_V.
+     - Not built yet. The vmargin spec rows and LVS of the BSTTL schematic.
+   * - R10
+     - high
+     - About 760 characterisation decks at two corners take about 52 minutes on two cores.
+     - A pilot times one BSTTL deck, and ``doc/budget.rst`` is written from measured seconds. One deck measures every arc of its event. CI prints each step's time.
+     - Partly. ``.ci/run`` prints each step's time. The pilot and budget come with the characteriser.
+   * - R11
+     - high
+     - The full synthesis study takes about 27 CPU minutes for the jutrack block alone.
+     - CI runs two key classes. The full study is its own make target with a short report.
+     - Not built yet. Study make target and recompute test.
+   * - R12
+     - medium
+     - Guard strips placed off the rails use most of the extra height and make the BSTTL NAND2 28 to 34 sites wide.
+     - The ptap1 and ntap1 strips lie under the rails, centred on the cell edges and shared with the next row.
+     - signoff's drc and abutment on JU_TAP and JU_INV_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The area figure comes with the BSTTL NAND2.
+   * - R13
+     - low
+     - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.
+     - An event is one cycle, the evaluation and the precharge that follows it.
+     - Not built yet. The capacitor fault and the energy hand check come with the leakage study.
+   * - S1
+     - medium
+     - An XOR2 driving four NAND2 inputs can carry more load than the XOR2's largest table load, where vmargin was never simulated, and a margin of 25 ps at ss is about 15 ps at tt if ss is 1.7 times slower. A post-route check at ss alone passes such a net.
+     - The post-route check runs at every Liberty corner, and fails any net whose load is above its driver's max_capacitance. The rule is written into the synthesis study's description in ``doc/studies.rst``.
+     - Not built yet. It stands in ``signoff/pending`` as ``plan:study:postroute_vmargin``, and nothing has been simulated for it.

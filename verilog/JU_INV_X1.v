@@ -1,0 +1,7 @@
+// Inverter.
+module JU_INV_X1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+endmodule
