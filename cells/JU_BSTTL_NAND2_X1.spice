@@ -42,14 +42,14 @@ M6A n0 B_F x6 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 M6B x6 A_F n2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 
 * validation latch, false side: n1 drives S_F
-MLNF S_F n1 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MLPF S_F n1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MLNF S_F n1 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3 m=1
+MLPF S_F n1 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3 m=1
 MKNF n1 S_F VSS VSS sg13_lv_nmos w=0.30u l=1.00u ng=1 m=1
 MKPF n1 S_F VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
 
 * validation latch, true side: n2 drives S_T
-MLNT S_T n2 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MLPT S_T n2 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MLNT S_T n2 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3 m=1
+MLPT S_T n2 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3 m=1
 MKNT n2 S_T VSS VSS sg13_lv_nmos w=0.30u l=1.00u ng=1 m=1
 MKPT n2 S_T VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1 m=1
 .ENDS JU_BSTTL_NAND2_X1
