@@ -11,15 +11,19 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# dual-rail cells with a capacitance table in their datasheet: NET:NET pairs
+CAPS_JU_BSTTL_NAND2_X1 := n1:n2 S_T:S_F
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
+CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
 .PHONY: library views test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-library: $(GDS) $(LEF)
+library: $(GDS) $(LEF) $(CAPS)
 
 build/gds/%.gds: jutrack/layout/$$(shell echo % | tr A-Z a-z).py $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
@@ -33,9 +37,17 @@ build/lef/jutrack_site.lef: jutrack/views/lef.py jutrack/template.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m jutrack.views.lef --site $@
 
-# Copies the built abstracts into the committed views
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/jutrack.toml $*
+
+build/doc/%.caps.rst: build/extracted/%.spice jutrack/views/caps.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m jutrack.views.caps $< $(CAPS_$*) --out $@
+
+# Copies the built abstracts and tables into the committed views
 views: library
 	cp $(LEF) lef/
+	cp $(CAPS) doc/cells/
 
 test:
 	$(PYTHON) -m pytest -q tests

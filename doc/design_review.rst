@@ -16,7 +16,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - JU_BSTTL_NAND2_X1 in precharge (A_V = 0, B_V = 1, A_F = 1, B_T = 1) holds S_T = 0, while a plain S_T = !(A & B) says 1, so the logic check fails. The plain function also hides the arc A_T to S_T.
      - Each output is its own pull-down network ANDed with A_V & B_V (SABL with CLK), positive unate in every pin, with ``precharge`` and ``legal`` keys in the signoff configuration. Verilog and Liberty use the same expressions.
-     - Not built yet. signoff's logic, liberty and arcs checks on each precharge cell, once the cells exist.
+     - signoff's logic check on JU_BSTTL_NAND2_X1 at all six corners, with its ``precharge`` and ``legal`` keys (``.ci/run``). Liberty and arcs are not built yet, nor the other precharge cells.
    * - R2
      - high
      - The WDDL netlist maps XOR to ``sg13g2_a22o_1``, which the kit does not have.
@@ -56,7 +56,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - A single NAND2 making V for both the footer and S_V delays evaluation as much as S_V.
      - S_V comes from its own NAND2 and inverter on A_V and B_V.
-     - Not built yet. The vmargin spec rows and LVS of the BSTTL schematic.
+     - LVS of JU_BSTTL_NAND2_X1 against its schematic, which has the separate branch (``.ci/run``). The vmargin spec rows are not built yet.
    * - R10
      - high
      - About 760 characterisation decks at two corners take about 52 minutes on two cores.
@@ -71,7 +71,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - Guard strips placed off the rails use most of the extra height and make the BSTTL NAND2 28 to 34 sites wide.
      - The ptap1 and ntap1 strips lie under the rails, centred on the cell edges and shared with the next row.
-     - signoff's drc and abutment on JU_TAP and JU_INV_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The area figure comes with the BSTTL NAND2.
+     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the first BSTTL NAND2 layout is 48 sites (116.12 um2, 6.4 times the WDDL pair), wider than the failing case, because all its nmos devices lie in one row with long keepers and a long output branch. A denser layout is still open.
    * - R13
      - low
      - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.

@@ -86,7 +86,7 @@ def write_rst(path, netlist, pairs, out):
     out.write("net       wiring (fF)  net       wiring (fF)  mismatch (%)\n")
     out.write("========= ============ ========= ============ ============\n")
     for first, c1, second, c2, pct in rows:
-        out.write(f"{first:<9} {c1 * 1e15:<12.3f} {second:<9} {c2 * 1e15:<12.3f} {pct:<+12.1f}\n")
+        out.write(f"{first:<9} {c1 * 1e15:<12.3f} {second:<9} {c2 * 1e15:<12.3f} {pct:+.1f}\n")
     out.write("========= ============ ========= ============ ============\n")
 
 
