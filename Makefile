@@ -19,11 +19,14 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
 CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
-.PHONY: library views test signoff check clean
+.PHONY: library layouts views test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-library: $(GDS) $(LEF) $(CAPS)
+library: layouts $(CAPS)
+
+# GDS and LEF only; the capacitance tables need a layout that matches its schematic
+layouts: $(GDS) $(LEF)
 
 build/gds/%.gds: jutrack/layout/$$(shell echo % | tr A-Z a-z).py $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
