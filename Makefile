@@ -19,9 +19,10 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
 CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
-.PHONY: library layouts views test signoff check clean
+.PHONY: library layouts views test corners signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
+.PRECIOUS: build/extracted/%.spice
 
 library: layouts $(CAPS)
 
@@ -55,6 +56,10 @@ views: library
 test:
 	$(PYTHON) -m pytest -q tests
 
+# own benches at the corners where signoff runs no mismatch samples
+corners: library
+	$(PYTHON) -m jutrack.benches.corners --samples 10
+
 signoff: library
 	$(SIGNOFF) run signoff/jutrack.toml
 
@@ -64,6 +69,9 @@ check: library
 	echo "step pytest: $$((SECONDS - start)) s"
 	start=$$SECONDS
 	status=0
+	$(PYTHON) -m jutrack.benches.corners --samples 10 || status=$$?
+	echo "step corners: $$((SECONDS - start)) s"
+	start=$$SECONDS
 	$(SIGNOFF) run signoff/jutrack.toml || status=$$?
 	echo "step signoff: $$((SECONDS - start)) s"
 	exit $$status

@@ -8,38 +8,38 @@ MVNB vx1 B_V VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MVPA VB A_V VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
 MVPB VB B_V VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
 MVNI V VB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MVPI V VB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=1
+MVPI V VB VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4 m=1
 
 * validation, output branch: S_V = A_V & B_V, slow
-MSNA SB A_V vx2 VSS sg13_lv_nmos w=0.30u l=0.60u ng=1 m=1
-MSNB vx2 B_V VSS VSS sg13_lv_nmos w=0.30u l=0.60u ng=1 m=1
-MSPA SB A_V VDD VDD sg13_lv_pmos w=0.30u l=0.60u ng=1 m=1
-MSPB SB B_V VDD VDD sg13_lv_pmos w=0.30u l=0.60u ng=1 m=1
-MSNI S_V SB VSS VSS sg13_lv_nmos w=0.30u l=0.60u ng=1 m=1
-MSPI S_V SB VDD VDD sg13_lv_pmos w=0.30u l=0.60u ng=1 m=1
+MSNA SB A_V vx2 VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
+MSNB vx2 B_V VSS VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
+MSPA SB A_V VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
+MSPB SB B_V VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
+MSNI S_V SB VSS VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
+MSPI S_V SB VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
 
 * precharge pair
 MP1 n1 V VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
 MP2 n2 V VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
 
 * footer
-MF n0 V VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2 m=1
+MF n0 V VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
 
 * pull-down network, n1 side: (A_T, B_T) and dummies (A_T, A_F), (B_T, B_F)
-M1A n1 B_T x1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M1B x1 A_T n0 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M2A n0 A_T x2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M2B x2 A_F n1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M3A n1 B_F x3 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M3B x3 B_T n0 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+M1A n1 B_T x1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M1B x1 A_T n0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M2A n0 A_T x2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M2B x2 A_F n1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M3A n1 B_F x3 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M3B x3 B_T n0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
 * pull-down network, n2 side: (A_T, B_F), (A_F, B_T), (A_F, B_F)
-M4A n0 A_T x4 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M4B x4 B_F n2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M5A n2 A_F x5 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M5B x5 B_T n0 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M6A n0 B_F x6 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-M6B x6 A_F n2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+M4A n0 A_T x4 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M4B x4 B_F n2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M5A n2 A_F x5 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M5B x5 B_T n0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M6A n0 B_F x6 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+M6B x6 A_F n2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
 * validation latch, false side: n1 drives S_F
 MLNF S_F n1 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3 m=1

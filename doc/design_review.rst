@@ -41,7 +41,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - The keeper was checked only at ss 125 C, while the stack-to-keeper and precharge-to-keeper ratios are lowest at the cold skewed corners.
      - Spec rows ``keeper_write`` and ``keeper_release`` at sf and fs, 1.08 V, -40 C and 125 C, with mismatch samples.
-     - Not built yet. The locked spec rows stand pending until the keeper bench exists.
+     - The keeper bench (``jutrack.benches.keeper``) in signoff at tt with 30 samples, and ``jutrack.benches.corners`` at the five other corners with 10 samples each. Write and release are over 100 ps at every corner and stand in ``signoff/pending``.
    * - R7
      - medium
      - A spacing 0.01 um under the rule in the lclayout technology file changes no gap on the routing grid, so the planted fault is not caught.
@@ -51,12 +51,12 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - vmargin had no load condition, no ff corner and no block check.
      - vmargin runs with S_T and S_F at the largest table load and S_V at the smallest, at every corner and over mismatch. Liberty's max_capacitance of S_T and S_F is that load. A post-route check reads the SPEF (see S1).
-     - Not built yet. The vmargin spec rows and the post-route check.
+     - The vmargin bench with S_T and S_F at 32 fF and S_V at 1 fF, and the own row ``vmargin_load_bsttl_nand2`` that holds 32 fF above four A_T input capacitances plus 10 fF. signoff runs it at tt with 30 samples, ``jutrack.benches.corners`` at the other five corners. The ff corner, Liberty's max_capacitance and the post-route check are not built yet.
    * - R9
      - medium
      - A single NAND2 making V for both the footer and S_V delays evaluation as much as S_V.
      - S_V comes from its own NAND2 and inverter on A_V and B_V.
-     - LVS of JU_BSTTL_NAND2_X1 against its schematic, which has the separate branch (``.ci/run``). The vmargin spec rows are not built yet.
+     - LVS of JU_BSTTL_NAND2_X1 against its schematic, which has the separate branch, and the vmargin bench at all six corners (``.ci/run``).
    * - R10
      - high
      - About 760 characterisation decks at two corners take about 52 minutes on two cores.
@@ -71,7 +71,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - Guard strips placed off the rails use most of the extra height and make the BSTTL NAND2 28 to 34 sites wide.
      - The ptap1 and ntap1 strips lie under the rails, centred on the cell edges and shared with the next row.
-     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the first BSTTL NAND2 layout is 48 sites (116.12 um2, 6.4 times the WDDL pair), wider than the failing case, because all its nmos devices lie in one row with long keepers and a long output branch. A denser layout is still open.
+     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the BSTTL NAND2 layout is 52 sites (125.80 um2, 6.9 times the WDDL pair), wider than the failing case, because all its nmos devices lie in one row with long keepers and a long output branch. A denser layout is still open.
    * - R13
      - low
      - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.

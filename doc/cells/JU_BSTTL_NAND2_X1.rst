@@ -44,9 +44,9 @@ All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Widths are totals over fi
 ============================ ============ ======== ======= =============================================
 device                       W (um)       L (um)   fingers reason
 ============================ ============ ======== ======= =============================================
-stack pairs, 12 nmos         0.50         0.13     1       equal devices for balance; 0.50 keeps the
-                                                           stack under the first Metal1 level
-footer nmos                  1.00         0.13     2       one finger each side of the centre, so both
+stack pairs, 12 nmos         0.60         0.13     1       equal devices for balance; 0.60 is the widest
+                                                           that keeps the first Metal1 level clear
+footer nmos                  1.20         0.13     2       one finger each side of the centre, so both
                                                            halves of the stack share it
 precharge pmos, each         0.55         0.13     1       clears the highest Metal1 level over the
                                                            centre and overpowers the keeper nmos
@@ -59,22 +59,65 @@ keeper nmos and pmos         0.30         1.00     1       weak, so that one pai
 evaluation NAND2 nmos        0.74         0.13     1       X1
 evaluation NAND2 pmos        0.56         0.13     1       short enough for the Metal1 levels below
 evaluation inverter nmos     0.74         0.13     1       X1
-evaluation inverter pmos     1.12         0.13     2       X1, as two fingers of 0.56 for the same reason
-output branch, all devices   0.30         0.60     1       long L makes S_V slower than the data path
+evaluation inverter pmos     2.24         0.13     4       drives the footer and the precharge pair;
+                                                           four fingers of 0.56 for the Metal1 levels
+output branch, all devices   0.30         0.85     1       S_V must trail the data outputs at the cold
+                                                           skewed corners too, see below
 ============================ ============ ======== ======= =============================================
 
-These are the first sizes. signoff's logic check passes with them at all six corners of the configuration (tt, ss, and sf and fs at 1.08 V, -40 C and 125 C). The spec rows for the validity margin and the keeper fight, over corners and mismatch, are not built yet, so the margins are not yet known.
-
 A keeper of W = 0.15 um and L = 0.50 um has the same W/L and is shorter, but the kit's nmos and pmos PCells at that width break Act.b, Gat.b and Gat.d by themselves, so it is not used.
+
+Loads and thresholds
+--------------------
+
+The largest load of the S_T and S_F tables, and so their ``max_capacitance``, is 32 fF. The vmargin bench measures the input capacitance of A_T as charge over swing on a rise in precharge and on one in evaluation, and the own spec row ``vmargin_load_bsttl_nand2`` holds 32 fF above four of the larger of the two plus 10 fF of wire. signoff's run of that row gave 2.99 fF of room at the worst corner (fs_hot). The smallest load of the S_V table is 1 fF.
+
+The keeper bench takes the threshold of the forward inverter n2 to S_T on the cell itself. A source forces n2 through 1 mOhm while the cell evaluates with no n2 pair open, a DC sweep finds the point where S_T equals n2, and the source is then opened to 1 TOhm for the transients of the same ngspice session, so every mismatch sample has its own threshold. It is 0.61 V at tt.
+
+Validity order and keeper
+-------------------------
+
+``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair, and the droop of n1 at the end of 1 us of evaluation for the two classes that leave every n1 pair with one device off.
+
+signoff samples these rows at tt only (30 mismatch samples). The own check ``jutrack.benches.corners`` runs the same benches at the other five corners with 10 mismatch samples each. Figures from ``signoff run signoff/jutrack.toml`` and ``make corners`` on the sizes above:
+
+================== ================= ======================= ==========
+row                tt, 30 samples    other corners, worst    bound
+================== ================= ======================= ==========
+vmargin            285 to 358 ps     133 ps at sf_cold       >= 20 ps
+keeper write       111 to 125 ps     204 ps at ss            <= 100 ps
+keeper release     143 to 176 ps     241 ps at fs_cold       <= 100 ps
+keeper hold        (hot corners)     0.09 % at fs_hot        <= 10 %
+================== ================= ======================= ==========
+
+vmargin and hold pass. Write and release do not, and stay in ``signoff/pending``.
+
+Sizing attempts
+---------------
+
+Each attempt was laid out, extracted and run through both benches at the six corners without mismatch.
+
+========= =================================================== =============== =============== ================
+attempt   change                                              vmargin (ps)    write (ps)      release (ps)
+========= =================================================== =============== =============== ================
+0         first sizes: stack 0.50, footer 1.00, evaluation    -128 to 36      139 to 235      151 to 220
+          inverter pmos 1.12, output branch L 0.60
+1         stack 0.60, footer 1.20, evaluation inverter pmos   158 to 654      115 to 193      153 to 223
+          2.24, output branch L 0.85
+========= =================================================== =============== =============== ================
+
+The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restores the order at every corner, at the cost of S_V trailing by up to 650 ps at the hot corners.
+
+Write and release are set by the charge on n2 (the forward inverter's gates and 4.3 fF of wiring) against the stack and the precharge device. A keeper twice or three times as long changes either figure by a few picoseconds. The stack cannot grow beyond 0.60 um and the precharge pair beyond 0.55 um without moving the Metal1 levels. A one-off sweep of scaled device widths on the extracted netlist, not kept in the project, reached 100 ps of write at ss only with about three times the stack and footer widths. That calls for a denser floorplan with a second nmos row, which is an architecture change and needs a review first, so no third attempt was made in this floorplan.
 
 Layout
 ------
 
-The cell is 23.04 um wide (48 sites) and its area is 116.12 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 6.4 times larger.
+The cell is 24.96 um wide (52 sites) and its area is 125.80 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 6.9 times larger.
 
 From left to right the cell holds the output branch, the evaluation branch (mirrored), latch F, the stack with the precharge pair over its footer, and latch T. Latch T is the mirror image of latch F about the centre column of the footer, and n1 and n2 reach the precharge pair on equal Metal2 buses under the stack. V and the validity inputs cross both latches on Metal1, so that each latch sees the same wiring. The input pins are over the n1 half of the stack.
 
-All nmos devices lie in one row, so the width is set by the 28 nmos gate columns and by the long keepers and output branch. A second nmos row or shorter keepers would make the cell narrower.
+All nmos devices lie in one row, so the width is set by the 28 nmos gate columns, the four-finger evaluation inverter pmos and by the long keepers and output branch. A second nmos row or shorter keepers would make the cell narrower.
 
 Extracted capacitance
 ---------------------

@@ -13,13 +13,13 @@ from jutrack.pcells.validation import validation_chains
 NAME = "JU_BSTTL_NAND2_X1"
 
 # SIZES, as in cells/JU_BSTTL_NAND2_X1.spice
-STACK = {"w": 0.50, "l": 0.13, "n1_pairs": 3, "n2_pairs": 3, "footer_w": 1.00, "footer_l": 0.13}
+STACK = {"w": 0.60, "l": 0.13, "n1_pairs": 3, "n2_pairs": 3, "footer_w": 1.20, "footer_l": 0.13}
 PRECHARGE = {"w": 0.55, "l": 0.13}
 LATCH = {"wn": 1.50, "wp": 2.25, "fingers": 3, "keeper_wn": 0.30, "keeper_wp": 0.30, "keeper_l": 1.00}
-EVALUATE = {"wn": 0.74, "wp": 0.56, "inverter_wn": 0.74, "inverter_wp": 1.12,
-            "inverter_fingers": 2, "l": 0.13}
+EVALUATE = {"wn": 0.74, "wp": 0.56, "inverter_wn": 0.74, "inverter_wp": 2.24,
+            "inverter_fingers": 4, "l": 0.13}
 OUTPUT = {"wn": 0.30, "wp": 0.30, "inverter_wn": 0.30, "inverter_wp": 0.30,
-          "inverter_fingers": 1, "l": 0.60}
+          "inverter_fingers": 1, "l": 0.85}
 
 # STACK ORDER, gates and contact columns left to right
 STACK_GATES = ["B_T", "A_T", "A_T", "A_F", "B_F", "B_T", "V", "V",
@@ -135,7 +135,7 @@ def build(layout):
         elif node in ("n1", "n2"):
             d.via(c[k], UNDER_HIGH, m1="x", m2="x")
         elif node.startswith("x"):
-            d.island(c[k], n_bottom, stack_top + 0.10)
+            d.island(c[k], n_bottom, stack_top)
     n0 = [c[k] for k, node in enumerate(STACK_NODES) if node == "n0"]
     d.m2_bus(UNDER_LOW, n0[0], n0[-1])
     d.m2_bus(UNDER_HIGH, latch_f.nc[-1], c[6])
@@ -161,10 +161,12 @@ def build(layout):
     # V out on level 0; the bus runs on over the n2 half as far as over the n1 half
     ev_top = n_bottom + EVALUATE["wn"]
     d.stub(v_x, ev_top - 0.1, LEVELS[0])
-    d.via(v_x, LEVELS[0], m1="x", m2="x")
-    v_top = drain_via(d, v_x)
-    d.m2_line(v_x, LEVELS[0], v_top)
-    d.bus(LEVELS[0], v_x, far_right)
+    # every pmos drain column of the inverter comes down to level 0
+    fingers = EVALUATE["inverter_fingers"]
+    for x in evaluate.pc[1:fingers:2]:
+        d.via(x, LEVELS[0], m1="x", m2="x")
+        d.m2_line(x, LEVELS[0], drain_via(d, x))
+    d.bus(LEVELS[0], min(evaluate.pc[1:fingers:2] + [v_x]), far_right)
 
     # S_V out on its track, above the node buses
     low = UNDER_HIGH + 0.46

@@ -1,0 +1,90 @@
+"""Keeper fight on n2 of the BSTTL NAND2 (write, release) and hold of n1."""
+import sys
+
+from jutrack import spice
+from jutrack.benches.protocol import DATA_LOAD, Cycle, instance, setup, sources, starts
+
+CELL = "JU_BSTTL_NAND2_X1"
+HOLD = 1e-6
+FORCE = "rforce"
+
+
+def cycles():
+    """n2 discharges through one pair in each of the first three; no n1 pair opens in the last two."""
+    writes = [Cycle(a, b) for a, b in ((0, 0), (0, 1), (1, 0))]
+    holds = [Cycle(a, b, evaluate=HOLD, period=HOLD + 2e-9) for a, b in ((1, 0), (0, 1))]
+    return writes, holds
+
+
+def deck(head, vdd):
+    writes, holds = cycles()
+    runs = writes + holds
+    stimulus, stop = sources(runs, vdd)
+    write_stop = sum(cycle.period for cycle in writes)
+    half = vdd / 2
+    lines = [f"* keeper of {CELL}", head, instance(CELL), stimulus,
+             f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}",
+             # forces n2 for the threshold sweep, then is opened to 1 Tohm
+             f"{FORCE} xdut.n2 nforce 1m", "vforce nforce 0 0",
+             ".control",
+             # threshold of the forward inverter n2 -> S_T on the cell itself, in evaluation
+             *(f"alter v{pin} dc={vdd}" for pin in ("A_T", "B_T", "A_V", "B_V")),
+             f"dc vforce 0 {vdd} 0.001",
+             "meas dc threshold find v(xdut.n2) when v(S_T)=v(xdut.n2)",
+             "set threshold = $&threshold",
+             f"alter {FORCE} 1e12",
+             *(f"alter v{pin} dc=0" for pin in ("A_T", "B_T", "A_V", "B_V")),
+             # write and release on a fine step, the holds on a coarse one
+             f"tran 5p {write_stop:g} 0 10p"]
+    for k, (cycle, start) in enumerate(zip(runs, starts(runs))):
+        begin = start + cycle.last_valid
+        end = start + cycle.precharge
+        if k == len(writes):
+            lines.append(f"tran 10p {stop:g} 0 1n")
+        lines.append(f"meas tran vrise{k} when v(xdut.v)={half} rise=1 from={begin:g}")
+        if k < len(writes):
+            lines.append(f"meas tran vfall{k} when v(xdut.v)={half} fall=1 from={end:g}")
+            lines.append(f"meas tran write{k} when v(xdut.n2)=$threshold fall=1 from={begin:g}")
+            lines.append(f"meas tran release{k} when v(xdut.n2)=$threshold rise=1 from={end:g}")
+        else:
+            lines.append(f"meas tran held{k} find v(xdut.n1) at={end - 1e-12:g}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(writes), len(runs)
+
+
+def figures(found, writes, total, vdd):
+    """write_ps, release_ps and hold_droop_pct of every cycle."""
+    def get(name):
+        try:
+            return found[name][-1]
+        except KeyError:
+            raise spice.SpiceError(f"measurement {name} is missing") from None
+    out = {"threshold_v": [get("threshold")], "write_ps": [], "release_ps": [], "hold_droop_pct": []}
+    for k in range(writes):
+        out["write_ps"].append((get(f"write{k}") - get(f"vrise{k}")) * 1e12)
+        out["release_ps"].append((get(f"release{k}") - get(f"vfall{k}")) * 1e12)
+    for k in range(writes, total):
+        out["hold_droop_pct"].append(100.0 * (vdd - get(f"held{k}")) / vdd)
+    return out
+
+
+def measure(head, vdd, folder):
+    text, writes, total = deck(head, vdd)
+    return figures(spice.run(text, folder, "keeper"), writes, total, vdd)
+
+
+def main(argv):
+    try:
+        head, vdd, folder = setup(CELL, argv)
+        result = measure(head, vdd, folder)
+    except spice.SpiceError as error:
+        print(f"keeper: {error}", file=sys.stderr)
+        return 1
+    for name, values in result.items():
+        for value in values:
+            print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

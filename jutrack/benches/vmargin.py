@@ -1,0 +1,81 @@
+"""Validity margin: S_V rises after the later of S_T and S_F."""
+import sys
+
+from jutrack import spice
+from jutrack.benches.protocol import DATA_LOAD, VALID_LOAD, WIRE, Cycle, instance, setup, sources, starts
+
+CELLS = {"JU_BSTTL_NAND2_X1": "bsttl_nand2_ps"}
+
+
+def cycles():
+    return [Cycle(a, b, first) for first in ("A_V", "B_V") for a in (0, 1) for b in (0, 1)]
+
+
+def deck(cell, head, vdd):
+    """Every cycle's crossings, and the charge that A_T draws on its first rise in precharge."""
+    runs = cycles()
+    pin_cycle = Cycle(1, 1, late_data=True)
+    stimulus, stop = sources(runs + [pin_cycle], vdd)
+    lines = [f"* vmargin of {cell}", head, instance(cell), stimulus,
+             f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}", f"csv S_V 0 {VALID_LOAD:g}",
+             f".tran 5p {stop:g} 0 10p", ".control", "run"]
+    half = vdd / 2
+    for k, (cycle, start) in enumerate(zip(runs, starts(runs))):
+        begin = start + cycle.last_valid
+        data = "S_F" if cycle.a and cycle.b else "S_T"
+        lines.append(f"meas tran data{k} when v({data})={half} rise=1 from={begin:g}")
+        lines.append(f"meas tran valid{k} when v(S_V)={half} rise=1 from={begin:g}")
+    # A_T's charge on a rise in precharge, and on one in evaluation in the extra cycle
+    start = next(t for cycle, t in zip(runs, starts(runs)) if cycle.a)
+    lines.append(f"meas tran charge integ i(vA_T) from={start + Cycle.DATA - 50e-12:g} "
+                 f"to={start + Cycle.VALID - 50e-12:g}")
+    start = starts(runs + [pin_cycle])[-1] + pin_cycle.data_rise
+    lines.append(f"meas tran charge integ i(vA_T) from={start - 50e-12:g} to={start + 0.3e-9:g}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(runs)
+
+
+def margins(figures, count):
+    """Margin of each cycle in ps, S_V's crossing less the data output's."""
+    out = []
+    for k in range(count):
+        try:
+            data, valid = figures[f"data{k}"][-1], figures[f"valid{k}"][-1]
+        except KeyError as missing:
+            raise spice.SpiceError(f"measurement {missing} is missing") from None
+        out.append((valid - data) * 1e12)
+    return out
+
+
+def load_slack(found, vdd):
+    """fF by which the data load exceeds four A_T input capacitances and the wire."""
+    if len(found.get("charge", [])) < 2:
+        raise spice.SpiceError("measurement charge is missing")
+    pin = max(abs(charge) for charge in found["charge"]) / vdd
+    return pin * 1e15, (DATA_LOAD - 4 * pin - WIRE) * 1e15
+
+
+def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1"):
+    text, count = deck(cell, head, vdd)
+    found = spice.run(text, folder, "vmargin")
+    figure = CELLS[cell].removesuffix("_ps")
+    pin, slack = load_slack(found, vdd)
+    return {CELLS[cell]: margins(found, count), f"{figure}_cin_a_t_ff": [pin],
+            f"{figure}_load_slack_ff": [slack]}
+
+
+def main(argv):
+    try:
+        head, vdd, folder = setup("JU_BSTTL_NAND2_X1", argv)
+        found = measure(head, vdd, folder)
+    except spice.SpiceError as error:
+        print(f"vmargin: {error}", file=sys.stderr)
+        return 1
+    for name, values in found.items():
+        for value in values:
+            print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,196 @@
+import pytest
+
+from jutrack import spice
+from jutrack.benches import corners, keeper, vmargin
+from jutrack.benches.protocol import Cycle, sources
+
+NETLIST = "build/extracted/JU_BSTTL_NAND2_X1.spice"
+VDD = 1.2
+
+
+# MEASUREMENT ARITHMETIC
+
+def test_margin_is_validity_less_data():
+    assert vmargin.margins({"data0": [1.00e-9], "valid0": [1.05e-9]}, 1) == pytest.approx([50.0])
+
+
+def test_validity_first_gives_a_negative_margin():
+    assert vmargin.margins({"data0": [1.05e-9], "valid0": [1.00e-9]}, 1) == pytest.approx([-50.0])
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(spice.SpiceError, match="valid0"):
+        vmargin.margins({"data0": [1e-9]}, 1)
+
+
+def test_keeper_figures_by_hand():
+    found = {"threshold": [0.6], "vrise0": [1.0e-9], "write0": [1.1e-9], "vfall0": [2.0e-9],
+             "release0": [2.15e-9], "held1": [1.14]}
+    out = keeper.figures(found, 1, 2, VDD)
+    assert out["write_ps"] == pytest.approx([100.0])
+    assert out["release_ps"] == pytest.approx([150.0])
+    assert out["hold_droop_pct"] == pytest.approx([5.0])
+
+
+def test_keeper_missing_measurement_fails():
+    with pytest.raises(spice.SpiceError, match="release0"):
+        keeper.figures({"threshold": [0.6], "vrise0": [1e-9], "write0": [1e-9], "vfall0": [2e-9]}, 1, 1, VDD)
+
+
+def test_protocol_orders_the_validity_inputs():
+    text, stop = sources([Cycle(1, 0, first="B_V")], VDD)
+    a_v = next(line for line in text.splitlines() if line.startswith("vA_V"))
+    b_v = next(line for line in text.splitlines() if line.startswith("vB_V"))
+    assert float(b_v.split()[5]) < float(a_v.split()[5])
+    assert stop == pytest.approx(3e-9)
+
+
+# JUDGING AGAINST THE LOCKED ROWS
+
+MIN_ROW = {"name": "vmargin_bsttl_nand2", "figure": "vmargin.bsttl_nand2_ps", "min": 20}
+MAX_ROW = {"name": "keeper_write", "figure": "keeper.write_ps", "max": 100}
+
+
+@pytest.mark.parametrize("values,held", [([20.0, 30.0], True), ([19.99, 30.0], False),
+                                         ([30.0, 19.99], False)])
+def test_min_row_just_past_its_bound(values, held):
+    worst, ok = corners.judge(MIN_ROW, [(v, "c") for v in values])
+    assert ok is held
+    assert worst[0] == min(values)
+
+
+@pytest.mark.parametrize("values,held", [([100.0, 50.0], True), ([100.01, 50.0], False),
+                                         ([50.0, 100.01], False)])
+def test_max_row_just_past_its_bound(values, held):
+    worst, ok = corners.judge(MAX_ROW, [(v, "c") for v in values])
+    assert ok is held
+    assert worst[0] == max(values)
+
+
+def test_row_without_values_fails():
+    assert corners.judge(MIN_ROW, []) == (None, False)
+
+
+def test_reconcile_with_the_pending_list():
+    results = [("ss", 1, {"vmargin.bsttl_nand2_ps": [25.0], "keeper.write_ps": [150.0]})]
+    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, {"keeper_write"})
+    assert not errors and "open" in lines[1]
+    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, set())
+    assert errors == ["keeper_write: 150.00 at ss sample 1, bound <= 100"]
+    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, {"keeper_write", "vmargin_bsttl_nand2"})
+    assert "remove own:corners:vmargin_bsttl_nand2" in errors[0]
+
+
+def test_corner_rows_follow_the_locked_limits():
+    found, rows = corners.limits("signoff/jutrack.limits.toml")
+    assert {"tt", "ss", "sf_cold", "sf_hot", "fs_cold", "fs_hot"} <= set(found)
+    assert {row["name"] for row in rows} >= {"vmargin_bsttl_nand2", "keeper_write", "keeper_hold"}
+
+
+def test_garbled_limits_fail(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[corner]\nname = ")
+    assert corners.main(["--limits", str(bad), "--netlist", NETLIST]) == 1
+
+
+# STUB CELLS THROUGH THE WHOLE BENCH
+
+def test_stub_with_validity_first_reports_negative_margins(tmp_path, capsys):
+    status = vmargin.main(["tt", "1.2", "25", str(tmp_path), "tests/cases/stub_validity_first.spice"])
+    assert status == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("bsttl_nand2_ps")]
+    assert len(values) == 8 and max(values) < -50
+
+
+def test_stub_without_validity_fails_the_bench(tmp_path):
+    assert vmargin.main(["tt", "1.2", "25", str(tmp_path), "tests/cases/stub_no_validity.spice"]) == 1
+
+
+def test_missing_netlist_fails_the_bench(tmp_path):
+    assert keeper.main(["tt", "1.2", "25", str(tmp_path), str(tmp_path / "none.spice")]) == 1
+
+
+# SECOND SIMULATIONS, WRITTEN APART FROM THE BENCHES
+
+def independent(tmp_path, body, name):
+    deck = f"* {name}\n{spice.header('tt', VDD, 25)}.include {tmp_path.cwd() / NETLIST}\n{body}\n.end\n"
+    return spice.run(deck, tmp_path / name, name)
+
+
+def test_vmargin_of_one_class_from_a_plain_transient(tmp_path):
+    body = f"""
+xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vat A_T 0 0
+vbt B_T 0 0
+vaf A_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
+vbf B_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
+vav A_V 0 pwl(0 0 0.6n 0 0.65n 1.2)
+vbv B_V 0 pwl(0 0 0.8n 0 0.85n 1.2)
+cst S_T 0 {vmargin.DATA_LOAD}
+csf S_F 0 {vmargin.DATA_LOAD}
+csv S_V 0 {vmargin.VALID_LOAD}
+.tran 1p 2.5n
+.meas tran margin trig v(S_T) val=0.6 rise=1 targ v(S_V) val=0.6 rise=1
+"""
+    plain = independent(tmp_path, body, "plain")["margin"][0] * 1e12
+    bench = vmargin.measure(spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / NETLIST}\n",
+                            VDD, tmp_path / "bench")["bsttl_nand2_ps"][0]
+    assert bench == pytest.approx(plain, abs=1.0)
+
+
+def test_keeper_write_from_a_plain_transient(tmp_path):
+    threshold = independent(tmp_path, """
+xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vat A_T 0 1.2
+vaf A_F 0 0
+vbt B_T 0 1.2
+vbf B_F 0 0
+vav A_V 0 1.2
+vbv B_V 0 1.2
+vn xdut.n2 0 0
+cst S_T 0 30f
+.dc vn 0 1.2 0.0005
+.meas dc vm find v(xdut.n2) when v(S_T)=v(xdut.n2)
+""", "threshold")["vm"][0]
+    body = f"""
+xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vat A_T 0 0
+vbt B_T 0 0
+vaf A_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
+vbf B_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
+vav A_V 0 pwl(0 0 0.6n 0 0.65n 1.2)
+vbv B_V 0 pwl(0 0 0.8n 0 0.85n 1.2)
+cst S_T 0 30f
+csf S_F 0 30f
+.tran 1p 2.5n
+.meas tran write trig v(xdut.v) val=0.6 rise=1 targ v(xdut.n2) val={threshold} fall=1
+"""
+    plain = independent(tmp_path, body, "write")["write"][0] * 1e12
+    bench = keeper.measure(spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / NETLIST}\n",
+                           VDD, tmp_path / "bench")
+    assert bench["threshold_v"][0] == pytest.approx(threshold, abs=0.002)
+    assert bench["write_ps"][0] == pytest.approx(plain, abs=1.0)
+
+
+def test_load_slack_takes_the_larger_charge_in_both_orders():
+    for charges in ([-3e-15, -6e-15], [-6e-15, -3e-15]):
+        pin, slack = vmargin.load_slack({"charge": charges}, VDD)
+        assert pin == pytest.approx(5.0)
+        assert slack == pytest.approx((vmargin.DATA_LOAD - 4 * 5e-15 - vmargin.WIRE) * 1e15)
+
+
+def test_load_slack_without_both_charges_fails():
+    with pytest.raises(spice.SpiceError, match="charge"):
+        vmargin.load_slack({"charge": [-3e-15]}, VDD)
+
+
+def test_run_of_a_broken_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("* broken\nr1 a\n.tran 1p 1n\n.end\n", tmp_path, "broken")

@@ -10,7 +10,7 @@ Every cell sits on our own 5.04 um site, `JuSite`, and is drawn by our own KLayo
 |---|---|---|
 | JU_TAP | well and substrate tap, also the row endcap | 4.84 um2 |
 | JU_INV_X1 | Y = !A, the X1 drive of the kit's `sg13g2_inv_1` | 7.26 um2 |
-| JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 116.12 um2 |
+| JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 125.80 um2 |
 
 The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is not built yet stands in `signoff/pending`.
 
@@ -18,7 +18,7 @@ The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is 
 
 ```
 make library      # build every cell and its LEF into build/
-make check        # pytest, then signoff run signoff/jutrack.toml
+make check        # pytest, the own corner benches, then signoff run signoff/jutrack.toml
 ```
 
 `make views` copies the built LEF abstracts into `lef/`, where they are committed. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the time of each step and the pending list, and fails when signoff fails.
