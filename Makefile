@@ -17,6 +17,11 @@ CAPS_JU_BSTTL_NAND2_X1 := n1:n2 S_T:S_F
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
 CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TYPICAL := build/liberty/jutrack_tt_1p20V_25C.lib
+LIBS := $(TYPICAL) build/liberty/jutrack_ss_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_SOURCES := $(wildcard jutrack/char/*.py) jutrack/spice.py
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
 .PHONY: library layouts views test corners signoff check clean
@@ -24,7 +29,7 @@ LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/la
 .SECONDEXPANSION:
 .PRECIOUS: build/extracted/%.spice
 
-library: layouts $(CAPS)
+library: layouts $(EXTRACTED) $(CAPS) $(LIBS) $(VERILOG)
 
 # GDS and LEF only; the capacitance tables need a layout that matches its schematic
 layouts: $(GDS) $(LEF)
@@ -48,10 +53,22 @@ build/doc/%.caps.rst: build/extracted/%.spice jutrack/views/caps.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m jutrack.views.caps $< $(CAPS_$*) --out $@
 
-# Copies the built abstracts and tables into the committed views
+# CHARACTERISATION, one Liberty file a corner
+build/liberty/jutrack_tt_1p20V_25C.lib: $(EXTRACTED) $(CHAR_SOURCES) $(LEF)
+	$(PYTHON) -m jutrack.char --corner tt --process tt --vdd 1.2 --temp 25 --out $@
+
+build/liberty/jutrack_ss_1p08V_125C.lib: $(EXTRACTED) $(CHAR_SOURCES) $(LEF)
+	$(PYTHON) -m jutrack.char --corner ss --process ss --vdd 1.08 --temp 125 --out $@
+
+build/verilog/%.v: $(TYPICAL) jutrack/views/verilog.py jutrack/char/cells.py
+	$(PYTHON) -m jutrack.views.verilog --lib $< --out $(@D) --cells $*
+
+# Copies the built views and tables into the committed ones
 views: library
 	cp $(LEF) lef/
 	cp $(CAPS) doc/cells/
+	cp $(LIBS) liberty/
+	cp $(VERILOG) verilog/
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -64,7 +81,7 @@ signoff: library
 	$(SIGNOFF) run signoff/jutrack.toml
 
 check: library
-	start=$$SECONDS
+	@start=$$SECONDS
 	$(PYTHON) -m pytest -q tests
 	echo "step pytest: $$((SECONDS - start)) s"
 	start=$$SECONDS

@@ -11,12 +11,12 @@ MVNI V VB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MVPI V VB VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4 m=1
 
 * validation, output branch: S_V = A_V & B_V, slow
-MSNA SB A_V vx2 VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
-MSNB vx2 B_V VSS VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
-MSPA SB A_V VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
-MSPB SB B_V VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
-MSNI S_V SB VSS VSS sg13_lv_nmos w=0.30u l=0.85u ng=1 m=1
-MSPI S_V SB VDD VDD sg13_lv_pmos w=0.30u l=0.85u ng=1 m=1
+MSNA SB A_V vx2 VSS sg13_lv_nmos w=0.30u l=1.60u ng=1 m=1
+MSNB vx2 B_V VSS VSS sg13_lv_nmos w=0.30u l=1.60u ng=1 m=1
+MSPA SB A_V VDD VDD sg13_lv_pmos w=0.30u l=1.60u ng=1 m=1
+MSPB SB B_V VDD VDD sg13_lv_pmos w=0.30u l=1.60u ng=1 m=1
+MSNI S_V SB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MSPI S_V SB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
 
 * precharge pair
 MP1 n1 V VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1

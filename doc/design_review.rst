@@ -16,7 +16,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - JU_BSTTL_NAND2_X1 in precharge (A_V = 0, B_V = 1, A_F = 1, B_T = 1) holds S_T = 0, while a plain S_T = !(A & B) says 1, so the logic check fails. The plain function also hides the arc A_T to S_T.
      - Each output is its own pull-down network ANDed with A_V & B_V (SABL with CLK), positive unate in every pin, with ``precharge`` and ``legal`` keys in the signoff configuration. Verilog and Liberty use the same expressions.
-     - signoff's logic check on JU_BSTTL_NAND2_X1 at all six corners, with its ``precharge`` and ``legal`` keys (``.ci/run``). Liberty and arcs are not built yet, nor the other precharge cells.
+     - signoff's logic check on JU_BSTTL_NAND2_X1 at all six corners, with its ``precharge`` and ``legal`` keys, and its liberty and arcs checks at tt and ss on the characterised Liberty (``.ci/run``). The other precharge cells are not built yet.
    * - R2
      - high
      - The WDDL netlist maps XOR to ``sg13g2_a22o_1``, which the kit does not have.
@@ -51,7 +51,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - vmargin had no load condition, no ff corner and no block check.
      - vmargin runs with S_T and S_F at the largest table load and S_V at the smallest, at every corner and over mismatch. Liberty's max_capacitance of S_T and S_F is that load. A post-route check reads the SPEF (see S1).
-     - The vmargin bench with S_T and S_F at 32 fF and S_V at 1 fF, and the own row ``vmargin_load_bsttl_nand2`` that holds 32 fF above four A_T input capacitances plus 10 fF. signoff runs it at tt with 30 samples, ``jutrack.benches.corners`` at the other five corners. The ff corner, Liberty's max_capacitance and the post-route check are not built yet.
+     - The vmargin bench with S_T and S_F at 32 fF and S_V at 1 fF, and the own row ``vmargin_load_bsttl_nand2`` that holds 32 fF above four A_T input capacitances plus 10 fF. signoff runs it at tt with 30 samples, ``jutrack.benches.corners`` at the other five corners. The Liberty files set max_capacitance of S_T and S_F to the same 32 fF. The ff corner and the post-route check are not built yet.
    * - R9
      - medium
      - A single NAND2 making V for both the footer and S_V delays evaluation as much as S_V.
@@ -61,7 +61,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - About 760 characterisation decks at two corners take about 52 minutes on two cores.
      - A pilot times one BSTTL deck, and ``doc/budget.rst`` is written from measured seconds. One deck measures every arc of its event. CI prints each step's time.
-     - Partly. ``.ci/run`` prints each step's time. The pilot and budget come with the characteriser.
+     - The pilot and the step times in ``doc/budget.rst`` (35 minutes on two cores), and the step times that ``.ci/run`` prints.
    * - R11
      - high
      - The full synthesis study takes about 27 CPU minutes for the jutrack block alone.
@@ -71,7 +71,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - Guard strips placed off the rails use most of the extra height and make the BSTTL NAND2 28 to 34 sites wide.
      - The ptap1 and ntap1 strips lie under the rails, centred on the cell edges and shared with the next row.
-     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the BSTTL NAND2 layout is 52 sites (125.80 um2, 6.9 times the WDDL pair), wider than the failing case, because all its nmos devices lie in one row with long keepers and a long output branch. A denser layout is still open.
+     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the BSTTL NAND2 layout is 54 sites (130.64 um2, 7.2 times the WDDL pair), wider than the failing case, because all its nmos devices lie in one row with long keepers and a long output branch. A denser layout is still open.
    * - R13
      - low
      - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.

@@ -61,8 +61,10 @@ evaluation NAND2 pmos        0.56         0.13     1       short enough for the 
 evaluation inverter nmos     0.74         0.13     1       X1
 evaluation inverter pmos     2.24         0.13     4       drives the footer and the precharge pair;
                                                            four fingers of 0.56 for the Metal1 levels
-output branch, all devices   0.30         0.85     1       S_V must trail the data outputs at the cold
+output NAND2, all devices    0.30         1.60     1       S_V must trail the data outputs at the cold
                                                            skewed corners too, see below
+output inverter nmos         0.30         0.13     1       drives S_V quickly once the NAND2 has
+output inverter pmos         0.60         0.13     2       switched
 ============================ ============ ======== ======= =============================================
 
 A keeper of W = 0.15 um and L = 0.50 um has the same W/L and is shorter, but the kit's nmos and pmos PCells at that width break Act.b, Gat.b and Gat.d by themselves, so it is not used.
@@ -84,10 +86,10 @@ signoff samples these rows at tt only (30 mismatch samples). The own check ``jut
 ================== ================= ======================= ==========
 row                tt, 30 samples    other corners, worst    bound
 ================== ================= ======================= ==========
-vmargin            285 to 358 ps     133 ps at sf_cold       >= 20 ps
-keeper write       111 to 125 ps     204 ps at ss            <= 100 ps
-keeper release     143 to 176 ps     241 ps at fs_cold       <= 100 ps
-keeper hold        (hot corners)     0.09 % at fs_hot        <= 10 %
+vmargin            216 to 364 ps     69 ps at fs_cold        >= 20 ps
+keeper write       111 to 124 ps     203 ps at ss            <= 100 ps
+keeper release     142 to 174 ps     241 ps at fs_cold       <= 100 ps
+keeper hold        (hot corners)     0.10 % at fs_hot        <= 10 %
 ================== ================= ======================= ==========
 
 vmargin and hold pass. Write and release do not, and stay in ``signoff/pending``.
@@ -104,20 +106,37 @@ attempt   change                                              vmargin (ps)    wr
           inverter pmos 1.12, output branch L 0.60
 1         stack 0.60, footer 1.20, evaluation inverter pmos   158 to 654      115 to 193      153 to 223
           2.24, output branch L 0.85
+2         output NAND2 L 1.60, output inverter at L 0.13      82 to 715       as in 1         as in 1
+          with a 0.60 pmos
 ========= =================================================== =============== =============== ================
 
-The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restores the order at every corner, at the cost of S_V trailing by up to 650 ps at the hot corners.
+The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restored the order at every corner, but its weak inverter needed over 4 ns to bring S_V up into 32 fF. Attempt 2 keeps the delay in the NAND2 and drives S_V with a minimum-length inverter, so S_V into 32 fF now takes 0.85 ns at tt (80 ps slew). S_V still trails the data outputs by up to 715 ps at the hot corners.
 
 Write and release are set by the charge on n2 (the forward inverter's gates and 4.3 fF of wiring) against the stack and the precharge device. A keeper twice or three times as long changes either figure by a few picoseconds. The stack cannot grow beyond 0.60 um and the precharge pair beyond 0.55 um without moving the Metal1 levels. A one-off sweep of scaled device widths on the extracted netlist, not kept in the project, reached 100 ps of write at ss only with about three times the stack and footer widths. That calls for a denser floorplan with a second nmos row, which is an architecture change and needs a review first, so no third attempt was made in this floorplan.
 
 Layout
 ------
 
-The cell is 24.96 um wide (52 sites) and its area is 125.80 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 6.9 times larger.
+The cell is 25.92 um wide (54 sites) and its area is 130.64 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 7.2 times larger.
 
 From left to right the cell holds the output branch, the evaluation branch (mirrored), latch F, the stack with the precharge pair over its footer, and latch T. Latch T is the mirror image of latch F about the centre column of the footer, and n1 and n2 reach the precharge pair on equal Metal2 buses under the stack. V and the validity inputs cross both latches on Metal1, so that each latch sees the same wiring. The input pins are over the n1 half of the stack.
 
 All nmos devices lie in one row, so the width is set by the 28 nmos gate columns, the four-finger evaluation inverter pmos and by the long keepers and output branch. A second nmos row or shorter keepers would make the cell narrower.
+
+Timing
+------
+
+The Liberty files ``liberty/jutrack_tt_1p20V_25C.lib`` and ``liberty/jutrack_ss_1p08V_125C.lib`` hold the arcs under the protocol. Validity arcs rise from precharge with the data rails set and fall with the precharge, data arcs rise with both validity inputs high, and each table keeps the slowest side state. At tt, with an 80 ps input slew and 10 fF on the output, interpolated in the tables:
+
+====================== ======== ======== ==============================================
+arc                    rise     fall     beside
+====================== ======== ======== ==============================================
+A_V to S_F             318 ps   436 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
+A_V to S_T             319 ps   427 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
+A_T to S_F             206 ps
+====================== ======== ======== ==============================================
+
+The inputs are heavy: A_T takes 5.2 fF and A_V 20.9 fF at tt, most of it the long buses and the output NAND2's 1.6 um gates. S_T and S_F may drive 32 fF (``max_capacitance``), so one validity input of the next cell already uses most of S_V's 32 fF.
 
 Extracted capacitance
 ---------------------

@@ -17,9 +17,9 @@ STACK = {"w": 0.60, "l": 0.13, "n1_pairs": 3, "n2_pairs": 3, "footer_w": 1.20, "
 PRECHARGE = {"w": 0.55, "l": 0.13}
 LATCH = {"wn": 1.50, "wp": 2.25, "fingers": 3, "keeper_wn": 0.30, "keeper_wp": 0.30, "keeper_l": 1.00}
 EVALUATE = {"wn": 0.74, "wp": 0.56, "inverter_wn": 0.74, "inverter_wp": 2.24,
-            "inverter_fingers": 4, "l": 0.13}
-OUTPUT = {"wn": 0.30, "wp": 0.30, "inverter_wn": 0.30, "inverter_wp": 0.30,
-          "inverter_fingers": 1, "l": 0.85}
+            "inverter_fingers": 4, "l": 0.13, "inverter_l": 0.13}
+OUTPUT = {"wn": 0.30, "wp": 0.30, "inverter_wn": 0.30, "inverter_wp": 0.60,
+          "inverter_fingers": 2, "l": 1.60, "inverter_l": 0.13}
 
 # STACK ORDER, gates and contact columns left to right
 STACK_GATES = ["B_T", "A_T", "A_T", "A_F", "B_F", "B_T", "V", "V",
@@ -71,7 +71,8 @@ def build(layout):
     # FLOORPLAN, left to right: output branch, evaluation branch (mirrored), latch F,
     # stack with the precharge pair over its footer, latch T (mirrored). Outputs sit on tracks.
     out_n, out_p = validation_chains(**OUTPUT)
-    x_out = on_track(MARGIN + END / 2) - out_n.contacts[0]
+    overhang = out_n.contacts[0] - min(out_n.contacts[0], out_p.contacts[0])
+    x_out = on_track(MARGIN + END / 2 + overhang) - out_n.contacts[0]
     output = Columns(*validation_chains(x=x_out, **OUTPUT))
 
     ev_n, ev_p = validation_chains(**EVALUATE)
@@ -156,7 +157,7 @@ def build(layout):
 
     # VALIDATION BRANCHES
     v_x = branch(d, evaluate, EVALUATE, NODE_LEVEL)
-    sv_x = branch(d, output, OUTPUT, NODE_LEVEL)
+    sv_x = branch(d, output, OUTPUT, NODE_LEVEL + 1)
 
     # V out on level 0; the bus runs on over the n2 half as far as over the n1 half
     ev_top = n_bottom + EVALUATE["wn"]
@@ -258,9 +259,9 @@ def branch(d, cols, size, level):
     d.via(p_out, y, m1="x")
     xs = [ng[0]]
     for k in range(fingers - 1):
-        d.gate_pad(pg[k], size["l"], y, cols.p.devices[0].y - ENDCAP)
+        d.gate_pad(pg[k], size["inverter_l"], y, cols.p.devices[0].y - ENDCAP)
         xs.append(pg[k])
-    d.gate_pad(ng[0], size["l"], y, y)
+    d.gate_pad(ng[0], size["inverter_l"], y, y)
     d.bus(y, min(xs + [n_out]), max(xs + [n_out]))
 
     d.gate_pad(ng[1], size["l"], LEVELS[LEVEL["B_V"]], LEVELS[LEVEL["B_V"]])

@@ -1,0 +1,136 @@
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from jutrack import spice
+from jutrack.char import decks, liberty, measure
+from jutrack.char.cells import CELLS, SLEWS
+
+
+class CharError(Exception):
+    pass
+
+
+def ports_of(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{netlist}: no .subckt {cell}")
+
+
+def area_of(lef, cell):
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.M)
+    if not match:
+        raise CharError(f"{lef}: no SIZE for {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def plan(corner, cells, root, netlists):
+    """Every deck of the corner: (cell, kind, key, deck text, folder, extra)."""
+    head = spice.header(corner["process"], corner["vdd"], corner["temp"])
+    jobs = []
+    for cell in cells:
+        netlist = Path(netlists, f"{cell.name}.spice").resolve()
+        if not netlist.is_file():
+            raise CharError(f"no netlist {netlist}; run make library")
+        ports = ports_of(netlist, cell.name)
+        include = head + f".include {netlist}\n"
+        for event in cell.events:
+            for slew in SLEWS:
+                text, switched, _ = decks.event_deck(cell, ports, event, slew, include, corner["vdd"])
+                jobs.append((cell, "event", (event, slew), text, Path(root, cell.name, f"{event.name}_{slew}"),
+                             switched))
+        for k, (when, levels) in enumerate(cell.leakage):
+            text = decks.leakage_deck(cell, ports, levels, include, corner["vdd"], cell.evaluate(
+                {**{pin: 0 for pin in cell.inputs}, **levels}))
+            jobs.append((cell, "leak", when, text, Path(root, cell.name, f"leak_{k}"), None))
+    return jobs
+
+
+def characterise(cell, results, vdd, lef):
+    """Liberty data of one cell from the figures of its decks."""
+    leakage, per_arc, caps = [], {}, {}
+    for (kind, key, switched), found in results:
+        if kind == "leak":
+            leakage.append((key, measure.get(found, "leak") * 1e12))
+            continue
+        event, slew = key
+        arcs, pin_caps = measure.event_points(found, switched, cell.loads, vdd, len(SLEWS))
+        for (pin, edge), cap in pin_caps.items():
+            caps.setdefault(pin, {}).setdefault(edge, []).append(cap)
+        for (pin, edge, out, direction), points in arcs.items():
+            per_arc.setdefault((pin, out), {}).setdefault(direction, {}).setdefault(
+                event.name, {})[slew] = points
+    outputs = {}
+    for pin, (function, _) in cell.outputs.items():
+        arcs = []
+        for related in cell.inputs:
+            directions = per_arc.get((related, pin))
+            if not directions:
+                continue
+            tables = {}
+            for direction, sides in directions.items():
+                grid = {side: [by_slew[s] for s in SLEWS] for side, by_slew in sides.items()
+                        if len(by_slew) == len(SLEWS)}
+                delay, slew, energy, _ = measure.slowest(grid)
+                tables[direction] = (delay, slew, energy)
+            rises = cell.evaluate({**{p: 0 for p in cell.inputs}, **{related: 1}})[pin]
+            sense = "negative_unate" if (not cell.precharge and rises == 0) else "positive_unate"
+            kind = "combinational_rise" if related in cell.data_pins else "combinational"
+            arcs.append({"related": related, "sense": sense, "type": kind, "tables": tables})
+        outputs[pin] = {"function": function, "loads": cell.loads[pin], "arcs": arcs}
+    inputs = {}
+    for pin in cell.inputs:
+        edges = {edge: max(values) for edge, values in caps.get(pin, {}).items()}
+        if not edges:
+            raise CharError(f"{cell.name}: no capacitance measured on {pin}")
+        edges.setdefault("fall", edges.get("rise"))
+        edges.setdefault("rise", edges.get("fall"))
+        inputs[pin] = edges
+    return {"name": cell.name, "area": area_of(lef, cell.name), "leakage": leakage,
+            "inputs": inputs, "outputs": outputs}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise jutrack cells into one Liberty file.")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--process", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    corner = {"name": args.corner, "process": args.process, "vdd": args.vdd, "temp": args.temp}
+    start = time.time()
+    try:
+        unknown = set(args.cells) - set(CELLS)
+        if unknown:
+            raise CharError(f"unknown cells {', '.join(sorted(unknown))}")
+        cells = [CELLS[name] for name in args.cells]
+        jobs = plan(corner, cells, Path(args.runs, args.corner), args.netlists)
+        found = spice.pool([(text, folder, "deck") for _, _, _, text, folder, _ in jobs], args.workers)
+        data = []
+        for cell in cells:
+            results = [((kind, key, extra), figures) for (c, kind, key, _, _, extra), figures
+                       in zip(jobs, found) if c is cell]
+            data.append(characterise(cell, results, args.vdd, Path(args.lef, f"{cell.name}.lef")))
+        name = Path(args.out).stem
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        liberty.write(args.out, name, args.vdd, args.temp, data)
+    except (CharError, spice.SpiceError, OSError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    print(f"char: {args.corner}: {len(jobs)} decks on {args.workers} workers in {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+from dataclasses import dataclass, field
+
+SLEWS = [0.01, 0.03, 0.08, 0.2, 0.5]                       # ns, 20 % to 80 %
+STATIC_LOADS = [0.0005, 0.002, 0.006, 0.015, 0.04]         # pF
+# S_T and S_F: the largest is their max_capacitance, held by the vmargin bench
+TRIPLE_LOADS = [0.001, 0.004, 0.01, 0.02, 0.032]           # pF
+
+
+@dataclass
+class Event:
+    """Input steps from all-zero inputs; the steps marked in measured are timed."""
+    name: str
+    steps: list                  # (pin, level)
+    measured: list               # indices into steps
+    side: str = ""               # when condition that names the side state
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: dict                # pin: (Liberty function, python function of the levels)
+    loads: dict                  # pin: index_2 values, pF
+    events: list = field(default_factory=list)
+    data_pins: tuple = ()        # pins that only rise in evaluation: rise arcs only
+    leakage: list = field(default_factory=list)    # (when, levels) static states
+    precharge: str = ""
+    settle: float = 3e-9         # s after a measured ramp
+    setup: float = 0.6e-9        # s after an unmeasured step
+
+    def levels(self, steps):
+        state = {pin: 0 for pin in self.inputs}
+        for pin, level in steps:
+            state[pin] = level
+        return state
+
+    def evaluate(self, state):
+        return {pin: int(bool(fn(state))) for pin, (_, fn) in self.outputs.items()}
+
+
+def inverter(name):
+    return Cell(name, ["A"], {"Y": ("!A", lambda s: not s["A"])}, {"Y": STATIC_LOADS},
+                events=[Event("A", [("A", 1), ("A", 0)], [0, 1])],
+                leakage=[("!A", {"A": 0}), ("A", {"A": 1})])
+
+
+def bsttl_nand2():
+    def valid(s):
+        return s["A_V"] and s["B_V"]
+
+    outputs = {
+        "S_T": ("A_V & B_V & (A_T & B_F | A_F & B_T | A_F & B_F)",
+                lambda s: valid(s) and (s["A_T"] and s["B_F"] or s["A_F"] and s["B_T"] or s["A_F"] and s["B_F"])),
+        "S_F": ("A_V & B_V & A_T & B_T", lambda s: valid(s) and s["A_T"] and s["B_T"]),
+        "S_V": ("A_V & B_V", valid),
+    }
+    events = []
+    rails = {(a, b): [("A_T" if a else "A_F", 1), ("B_T" if b else "B_F", 1)]
+             for a in (0, 1) for b in (0, 1)}
+    # validity arcs: data set, the other validity input high, then this one rises and falls
+    for pin, other in (("A_V", "B_V"), ("B_V", "A_V")):
+        for (a, b), data in rails.items():
+            steps = data + [(other, 1), (pin, 1), (pin, 0)]
+            side = f"{'A_T' if a else 'A_F'} & {'B_T' if b else 'B_F'} & {other}"
+            events.append(Event(f"{pin}_{a}{b}", steps, [3, 4], side))
+    # data arcs: both validity inputs high and the other input's rail set, then this rail rises
+    for pin in ("A_T", "A_F", "B_T", "B_F"):
+        for other in (("B_T", "B_F") if pin[0] == "A" else ("A_T", "A_F")):
+            steps = [("A_V", 1), ("B_V", 1), (other, 1), (pin, 1)]
+            events.append(Event(f"{pin}_{other}", steps, [3], f"A_V & B_V & {other}"))
+    leakage = [("!A_V & !B_V & !A_T & !A_F & !B_T & !B_F", {}),
+               ("A_V & B_V & A_F & B_F", {"A_V": 1, "B_V": 1, "A_F": 1, "B_F": 1}),
+               ("A_V & B_V & A_T & B_T", {"A_V": 1, "B_V": 1, "A_T": 1, "B_T": 1})]
+    return Cell("JU_BSTTL_NAND2_X1", ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V"], outputs,
+                {pin: TRIPLE_LOADS for pin in outputs}, events,
+                data_pins=("A_T", "A_F", "B_T", "B_F"), leakage=leakage,
+                precharge="!(A_V & B_V)", settle=6e-9, setup=2.5e-9)
+
+
+def tap():
+    return Cell("JU_TAP", [], {}, {}, leakage=[("", {})])
+
+
+CELLS = {cell.name: cell for cell in (inverter("JU_INV_X1"), bsttl_nand2(), tap())}

@@ -10,7 +10,7 @@ Every cell sits on our own 5.04 um site, `JuSite`, and is drawn by our own KLayo
 |---|---|---|
 | JU_TAP | well and substrate tap, also the row endcap | 4.84 um2 |
 | JU_INV_X1 | Y = !A, the X1 drive of the kit's `sg13g2_inv_1` | 7.26 um2 |
-| JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 125.80 um2 |
+| JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 130.64 um2 |
 
 The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is not built yet stands in `signoff/pending`.
 
@@ -21,7 +21,7 @@ make library      # build every cell and its LEF into build/
 make check        # pytest, the own corner benches, then signoff run signoff/jutrack.toml
 ```
 
-`make views` copies the built LEF abstracts into `lef/`, where they are committed. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the time of each step and the pending list, and fails when signoff fails.
+`make library` also characterises the cells at tt and ss into Liberty and writes the Verilog models, whose specify delays come from the typical Liberty. `make views` copies the built LEF, Liberty, Verilog and capacitance tables into their committed folders. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the time of each step and the pending list, and fails when signoff fails.
 
 ## Required tools
 
@@ -35,7 +35,7 @@ The chip machine image provides KLayout, Magic, Netgen, ngspice, the IHP SG13G2 
 |---|---|
 | `jutrack/` | Python package: template, PCells, layout assembly, views |
 | `cells/` | schematics, written directly as SPICE |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `liberty/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | template, design review, cell datasheets |
