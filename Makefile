@@ -22,9 +22,15 @@ TYPICAL := build/liberty/jutrack_tt_1p20V_25C.lib
 LIBS := $(TYPICAL) build/liberty/jutrack_ss_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard jutrack/char/*.py) jutrack/spice.py
+
+# BLOCK
+OPENROAD ?= openroad
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+CELL_LEFS := build/lef/jutrack_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
-.PHONY: library layouts views test corners signoff check clean
+.PHONY: library layouts views block test corners signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .PRECIOUS: build/extracted/%.spice
@@ -63,6 +69,25 @@ build/liberty/jutrack_ss_1p08V_125C.lib: $(EXTRACTED) $(CHAR_SOURCES) $(LEF)
 build/verilog/%.v: $(TYPICAL) jutrack/views/verilog.py jutrack/char/cells.py
 	$(PYTHON) -m jutrack.views.verilog --lib $< --out $(@D) --cells $*
 
+# CELLWALL, every row cell in one placed and routed block
+block: build/block/cellwall.odb build/block/cellwall.gds
+
+build/block/cellwall.odb: block/flow.tcl block/cellwall/cellwall.v $(CELL_LEFS) $(TYPICAL)
+	@mkdir -p $(@D)
+	start=$$SECONDS
+	DESIGN=cellwall NETLIST=block/cellwall/cellwall.v LEFS="$(CELL_LEFS)" LIB=$(TYPICAL) \
+	  OUT=$(@D) CORE_W=34.56 CORE_H=20.16 $(OPENROAD) -no_init -exit block/flow.tcl > $(@D)/flow.log 2>&1 \
+	  || { tail -5 $(@D)/flow.log; exit 1; }
+	grep "^flow:" $(@D)/flow.log
+	echo "step place and route: $$((SECONDS - start)) s"
+
+build/block/cellwall.gds: build/block/cellwall.odb $(GDS) block/lyt.py
+	$(PYTHON) block/lyt.py $(PLATFORM)/sg13g2.lyt $(@D)/klayout.lyt $(TECH_LEF) $(CELL_LEFS)
+	$(KLAYOUT) -zz -rd design_name=cellwall -rd in_def=$(@D)/cellwall.def -rd in_files="$(GDS)" \
+	  -rd seal_file="" -rd out_file=$@ -rd tech_file=$(@D)/klayout.lyt \
+	  -rd layer_map=$(PLATFORM)/sg13g2.map -rd allow_empty="" \
+	  -r $(FLOW_HOME)/util/def2stream.py > $(@D)/merge.log 2>&1 || { tail -5 $(@D)/merge.log; exit 1; }
+
 # Copies the built views and tables into the committed ones
 views: library
 	cp $(LEF) lef/
@@ -80,7 +105,7 @@ corners: library
 signoff: library
 	$(SIGNOFF) run signoff/jutrack.toml
 
-check: library
+check: library block
 	@start=$$SECONDS
 	$(PYTHON) -m pytest -q tests
 	echo "step pytest: $$((SECONDS - start)) s"

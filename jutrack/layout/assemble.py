@@ -17,10 +17,10 @@ def main(name, out):
     if top.name != name:
         raise RuntimeError(f"{module.__name__} built {top.name}, not {name}")
 
-    # Static cells only, so that readers without our PCells see every shape
+    # Flat, as the kit's cells are: every cell's file has PCell variants of the same
+    # names, which a block merge would take as one cell.
+    top.flatten(-1, True)
     layout.cleanup()
-    for index in list(top.called_cells()):
-        layout.cell(index).name = layout.cell(index).name.replace("$", "_")
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)

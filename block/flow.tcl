@@ -1,0 +1,115 @@
+# Place and route of one block on JuSite rows. Settings come from the environment:
+# DESIGN, NETLIST, LEFS, LIB, OUT, CORE_W, CORE_H.
+
+proc fail {message} {
+  puts stderr "flow: $message"
+  exit 1
+}
+
+proc setting {name {default ""}} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} {
+    return $::env($name)
+  }
+  if {$default eq ""} {
+    fail "$name is not set"
+  }
+  return $default
+}
+
+set design [setting DESIGN]
+set netlist [setting NETLIST]
+set lefs [setting LEFS]
+set lib [setting LIB]
+set out [setting OUT]
+set core_w [setting CORE_W]
+set core_h [setting CORE_H]
+set tech_lef [setting TECH_LEF $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
+
+# TEMPLATE, as in jutrack/template.py
+set site JuSite
+set row_h 5.04
+set m1_pitch 0.42
+set m2_pitch 0.48
+set m2_offset 0.24
+set margin 6.72                       ;# a multiple of both track pitches
+set tap_distance 25
+
+# READ
+foreach file [concat [list $tech_lef] $lefs [list $lib $netlist]] {
+  if {![file readable $file]} {
+    fail "missing input $file"
+  }
+}
+read_lef $tech_lef
+foreach lef $lefs {
+  read_lef $lef
+}
+read_liberty $lib
+read_verilog $netlist
+if {[catch {link_design $design} message]} {
+  fail "cannot link $design: $message"
+}
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getSite] eq "NULL"} {
+    fail "[$inst getName] is a [[$inst getMaster] getName], which has no site"
+  }
+}
+
+# FLOORPLAN AND TRACKS
+set die_w [expr {$core_w + 2 * $margin}]
+set die_h [expr {$core_h + 2 * $margin}]
+if {[catch {initialize_floorplan -site $site -die_area "0 0 $die_w $die_h" \
+  -core_area "$margin $margin [expr {$margin + $core_w}] [expr {$margin + $core_h}]"} message]} {
+  fail "floorplan: $message"
+}
+foreach layer {Metal1 Metal3 Metal5} {
+  make_tracks $layer -x_offset $m2_offset -x_pitch $m2_pitch -y_offset 0 -y_pitch $m1_pitch
+}
+foreach layer {Metal2 Metal4} {
+  make_tracks $layer -x_offset $m2_offset -x_pitch $m2_pitch -y_offset 0 -y_pitch $m1_pitch
+}
+
+# TAPS, at both row ends and at most tap_distance apart
+tapcell -tapcell_master JU_TAP -endcap_master JU_TAP -distance $tap_distance
+
+# POWER: Metal1 rails, Metal4 straps
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 12.0 -offset 3.0
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+pdngen
+
+# PLACE
+place_pins -hor_layers Metal3 -ver_layers Metal2
+if {[catch {global_placement -density 0.6} message]} {
+  fail "global placement failed: $message"
+}
+if {[catch {detailed_placement} message]} {
+  fail "cells left unplaced: $message"
+}
+if {[catch {check_placement -verbose} message]} {
+  fail "illegal placement: $message"
+}
+foreach inst [$block getInsts] {
+  if {![$inst isPlaced]} {
+    fail "[$inst getName] is left unplaced"
+  }
+}
+
+# ROUTE, a fixed seed and a bounded number of iterations
+global_route
+detailed_route -or_seed 42 -droute_end_iter 64 -output_drc $out/route_drc.rpt -verbose 0
+set violations [detailed_route_num_drvs]
+if {$violations > 0} {
+  fail "$violations routing violations, see $out/route_drc.rpt"
+}
+
+# WRITE
+write_def $out/$design.def
+write_db $out/$design.odb
+puts "flow: $design: [llength [$block getInsts]] instances, die $die_w x $die_h um"
