@@ -1,4 +1,3 @@
-"""Write a KLayout technology file for the block merge: the kit's, with our LEFs and its map."""
 import sys
 from pathlib import Path
 

@@ -113,13 +113,8 @@ def test_missing_netlist_fails_the_bench(tmp_path):
 
 # SECOND SIMULATIONS, WRITTEN APART FROM THE BENCHES
 
-def independent(tmp_path, body, name):
-    deck = f"* {name}\n{spice.header('tt', VDD, 25)}.include {tmp_path.cwd() / NETLIST}\n{body}\n.end\n"
-    return spice.run(deck, tmp_path / name, name)
-
-
-def test_vmargin_of_one_class_from_a_plain_transient(tmp_path):
-    body = f"""
+# class A = 0, B = 0 at tt: rails at 0.2 ns, A_V at 0.6 ns, B_V last at 0.8 ns
+CLASS_00 = f"""
 xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1
 vvdd VDD 0 1.2
 vvss VSS 0 0
@@ -131,6 +126,15 @@ vav A_V 0 pwl(0 0 0.6n 0 0.65n 1.2)
 vbv B_V 0 pwl(0 0 0.8n 0 0.85n 1.2)
 cst S_T 0 {vmargin.DATA_LOAD}
 csf S_F 0 {vmargin.DATA_LOAD}
+"""
+
+def independent(tmp_path, body, name):
+    deck = f"* {name}\n{spice.header('tt', VDD, 25)}.include {tmp_path.cwd() / NETLIST}\n{body}\n.end\n"
+    return spice.run(deck, tmp_path / name, name)
+
+
+def test_vmargin_of_one_class_from_a_plain_transient(tmp_path):
+    body = CLASS_00 + f"""
 csv S_V 0 {vmargin.VALID_LOAD}
 .tran 1p 2.5n
 .meas tran margin trig v(S_T) val=0.6 rise=1 targ v(S_V) val=0.6 rise=1
@@ -157,18 +161,7 @@ cst S_T 0 30f
 .dc vn 0 1.2 0.0005
 .meas dc vm find v(xdut.n2) when v(S_T)=v(xdut.n2)
 """, "threshold")["vm"][0]
-    body = f"""
-xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1
-vvdd VDD 0 1.2
-vvss VSS 0 0
-vat A_T 0 0
-vbt B_T 0 0
-vaf A_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
-vbf B_F 0 pwl(0 0 0.2n 0 0.25n 1.2)
-vav A_V 0 pwl(0 0 0.6n 0 0.65n 1.2)
-vbv B_V 0 pwl(0 0 0.8n 0 0.85n 1.2)
-cst S_T 0 30f
-csf S_F 0 30f
+    body = CLASS_00 + f"""
 .tran 1p 2.5n
 .meas tran write trig v(xdut.v) val=0.6 rise=1 targ v(xdut.n2) val={threshold} fall=1
 """

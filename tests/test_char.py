@@ -61,30 +61,26 @@ def test_slowest_without_states_fails():
         measure.slowest({})
 
 
+def characterise_inverter(tmp_path, netlist=None):
+    if netlist is not None:
+        (tmp_path / "JU_INV_X1.spice").write_text(netlist)
+    return main(["--corner", "tt", "--process", "tt", "--vdd", "1.2", "--temp", "25",
+                 "--out", str(tmp_path / "x.lib"), "--cells", "JU_INV_X1",
+                 "--netlists", str(tmp_path), "--runs", str(tmp_path / "runs")])
+
+
 def test_missing_netlist_fails_with_a_message(tmp_path, capsys):
-    status = main(["--corner", "tt", "--process", "tt", "--vdd", "1.2", "--temp", "25",
-                   "--out", str(tmp_path / "x.lib"), "--cells", "JU_INV_X1",
-                   "--netlists", str(tmp_path), "--runs", str(tmp_path / "runs")])
-    assert status == 1
+    assert characterise_inverter(tmp_path) == 1
     assert "no netlist" in capsys.readouterr().err
 
 
 def test_garbled_netlist_fails_with_a_message(tmp_path, capsys):
-    (tmp_path / "JU_INV_X1.spice").write_text("* not a netlist\n.subckt OTHER A Y VDD VSS\n.ends\n")
-    status = main(["--corner", "tt", "--process", "tt", "--vdd", "1.2", "--temp", "25",
-                   "--out", str(tmp_path / "x.lib"), "--cells", "JU_INV_X1",
-                   "--netlists", str(tmp_path), "--runs", str(tmp_path / "runs")])
-    assert status == 1
+    assert characterise_inverter(tmp_path, "* not a netlist\n.subckt OTHER A Y VDD VSS\n.ends\n") == 1
     assert "no .subckt JU_INV_X1" in capsys.readouterr().err
 
 
 def test_failed_ngspice_run_fails_with_a_message(tmp_path, capsys):
-    (tmp_path / "JU_INV_X1.spice").write_text(
-        ".subckt JU_INV_X1 A Y VDD VSS\nxbroken A Y no_such_model\n.ends\n")
-    status = main(["--corner", "tt", "--process", "tt", "--vdd", "1.2", "--temp", "25",
-                   "--out", str(tmp_path / "x.lib"), "--cells", "JU_INV_X1",
-                   "--netlists", str(tmp_path), "--runs", str(tmp_path / "runs")])
-    assert status == 1
+    assert characterise_inverter(tmp_path, ".subckt JU_INV_X1 A Y VDD VSS\nxbroken A Y no_such_model\n.ends\n") == 1
     assert "char:" in capsys.readouterr().err
 
 

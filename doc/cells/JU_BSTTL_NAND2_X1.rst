@@ -108,11 +108,12 @@ attempt   change                                              vmargin (ps)    wr
           2.24, output branch L 0.85
 2         output NAND2 L 1.60, output inverter at L 0.13      82 to 715       as in 1         as in 1
           with a 0.60 pmos
+3         keeper L 2.00 on top of 2, 27.84 um wide; not kept  (not run)       124 to 207      150 to 216
 ========= =================================================== =============== =============== ================
 
 The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restored the order at every corner, but its weak inverter needed over 4 ns to bring S_V up into 32 fF. Attempt 2 keeps the delay in the NAND2 and drives S_V with a minimum-length inverter, so S_V into 32 fF now takes 0.85 ns at tt (80 ps slew). S_V still trails the data outputs by up to 715 ps at the hot corners.
 
-Write and release are set by the charge on n2 (the forward inverter's gates and 4.3 fF of wiring) against the stack and the precharge device. A keeper twice or three times as long changes either figure by a few picoseconds. The stack cannot grow beyond 0.60 um and the precharge pair beyond 0.55 um without moving the Metal1 levels. A one-off sweep of scaled device widths on the extracted netlist, not kept in the project, reached 100 ps of write at ss only with about three times the stack and footer widths. That calls for a denser floorplan with a second nmos row, which is an architecture change and needs a review first, so no third attempt was made in this floorplan.
+Write and release are set by the charge on n2 (the forward inverter's gates and 4.3 fF of wiring) against the stack and the precharge device. Attempt 3 doubled the keeper length, was laid out and extracted in a scratch copy, and made write slower and release only a little faster, so it was dropped and the cell keeps the sizes of attempt 2. The stack cannot grow beyond 0.60 um and the precharge pair beyond 0.55 um without moving the Metal1 levels. A one-off sweep of scaled device widths on the extracted netlist, not kept in the project, reached 100 ps of write at ss only with about three times the stack and footer widths. That calls for a denser floorplan with a second nmos row, which is an architecture change and needs a review first.
 
 Layout
 ------

@@ -1,4 +1,3 @@
-"""Spec rows of the own benches at the corners that signoff runs without mismatch."""
 import argparse
 import sys
 import tomllib

@@ -1,4 +1,3 @@
-"""Keeper fight on n2 of the BSTTL NAND2 (write, release) and hold of n1."""
 import sys
 
 from jutrack import spice

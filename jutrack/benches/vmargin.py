@@ -1,4 +1,3 @@
-"""Validity margin: S_V rises after the later of S_T and S_F."""
 import sys
 
 from jutrack import spice

@@ -18,14 +18,15 @@ The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is 
 
 ```
 make library      # build every cell and its LEF into build/
-make check        # pytest, the own corner benches, then signoff run signoff/jutrack.toml
+make block        # place and route the cellwall block with OpenROAD
+make check        # the block, pytest, the own corner benches, then signoff run signoff/jutrack.toml
 ```
 
 `make library` also characterises the cells at tt and ss into Liberty and writes the Verilog models, whose specify delays come from the typical Liberty. `make views` copies the built LEF, Liberty, Verilog and capacitance tables into their committed folders. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the time of each step and the pending list, and fails when signoff fails.
 
 ## Required tools
 
-The chip machine image provides KLayout, Magic, Netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is required: it is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason.
+The chip machine image provides KLayout, Magic, Netgen, ngspice, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (its `def2stream.py` merges the block's GDS), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is required: it is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason.
 
 `signoff/jutrack.limits.toml` is a locked copy of the specification's limits and is never edited here. The Python packages come from PyPI under the names in `requirements.txt`, each served as named.
 
@@ -36,6 +37,7 @@ The chip machine image provides KLayout, Magic, Netgen, ngspice, the IHP SG13G2 
 | `jutrack/` | Python package: template, PCells, layout assembly, views |
 | `cells/` | schematics, written directly as SPICE |
 | `lef/`, `liberty/`, `verilog/` | committed views |
+| `block/` | OpenROAD flow and the cellwall block, see `doc/block.rst` |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | template, design review, cell datasheets |
