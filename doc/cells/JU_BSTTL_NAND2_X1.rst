@@ -97,7 +97,7 @@ vmargin and hold pass. Write and release do not, and stay in ``signoff/pending``
 Sizing attempts
 ---------------
 
-Each attempt was laid out, extracted and run through both benches at the six corners without mismatch.
+Each attempt was laid out, extracted and run through the benches at the six corners without mismatch, attempt 3 through the keeper bench only.
 
 ========= =================================================== =============== =============== ================
 attempt   change                                              vmargin (ps)    write (ps)      release (ps)
@@ -111,7 +111,7 @@ attempt   change                                              vmargin (ps)    wr
 3         keeper L 2.00 on top of 2, 27.84 um wide; not kept  (not run)       124 to 207      150 to 216
 ========= =================================================== =============== =============== ================
 
-The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restored the order at every corner, but its weak inverter needed over 4 ns to bring S_V up into 32 fF. Attempt 2 keeps the delay in the NAND2 and drives S_V with a minimum-length inverter, so S_V into 32 fF now takes 0.85 ns at tt (80 ps slew). S_V still trails the data outputs by up to 715 ps at the hot corners.
+The output branch with L = 0.60 speeds up at the cold skewed corners while the data path slows there, so S_V came first by up to 128 ps at sf_cold. L = 0.85 restored the order at every corner, but its weak inverter gave S_V a 2.3 ns delay and a 2.4 ns slew into 32 fF at tt, in a characterisation run of that layout. Attempt 2 keeps the delay in the NAND2 and drives S_V with a minimum-length inverter, so S_V into 32 fF now takes 0.85 ns at tt from a 10 ps input slew (tt Liberty). S_V still trails the data outputs by up to 715 ps at the hot corners.
 
 Write and release are set by the charge on n2 (the forward inverter's gates and 4.3 fF of wiring) against the stack and the precharge device. Attempt 3 doubled the keeper length, was laid out and extracted in a scratch copy, and made write slower and release only a little faster, so it was dropped and the cell keeps the sizes of attempt 2. The stack cannot grow beyond 0.60 um and the precharge pair beyond 0.55 um without moving the Metal1 levels. A one-off sweep of scaled device widths on the extracted netlist, not kept in the project, reached 100 ps of write at ss only with about three times the stack and footer widths. That calls for a denser floorplan with a second nmos row, which is an architecture change and needs a review first.
 
@@ -137,7 +137,7 @@ A_V to S_T             319 ps   427 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
 A_T to S_F             206 ps
 ====================== ======== ======== ==============================================
 
-The inputs are heavy: A_T takes 5.2 fF and A_V 20.9 fF at tt, most of it the long buses and the output NAND2's 1.6 um gates. S_T and S_F may drive 32 fF (``max_capacitance``), so one validity input of the next cell already uses most of S_V's 32 fF.
+The inputs are heavy: A_T takes 5.2 fF and A_V 20.9 fF at tt (Liberty capacitance). A_V drives the long validity buses and the output NAND2's 1.6 um gates. S_T and S_F may drive 32 fF (``max_capacitance``), so one validity input of the next cell already uses most of S_V's 32 fF.
 
 Extracted capacitance
 ---------------------
@@ -146,4 +146,4 @@ Wiring capacitance of each node, coupled and to ground, from the netlist that ``
 
 .. include:: JU_BSTTL_NAND2_X1.caps.rst
 
-In the extracted netlist, n1 couples more to A_V and B_V than n2 does, because the input pins sit over the n1 half.
+In the extracted netlist n1 couples more to A_V and B_V than n2 does. The input pins sit over the n1 half.
