@@ -94,3 +94,15 @@ def test_unknown_cell_is_refused(tmp_path):
 def test_ports_of_a_missing_cell():
     with pytest.raises(CharError):
         ports_of(RC, "JU_OTHER")
+
+
+def test_timing_sense_over_every_state():
+    from jutrack.char.__main__ import timing_sense
+    from jutrack.char.cells import CELLS
+    and2 = Cell("AND", ["A", "B"], {"X": ("A & B", lambda s: s["A"] and s["B"])}, {"X": []})
+    xor2 = Cell("XOR", ["A", "B"], {"X": ("A ^ B", lambda s: s["A"] != s["B"])}, {"X": []})
+    assert timing_sense(and2, "A", "X") == "positive_unate"
+    assert timing_sense(CELLS["JU_INV_X1"], "A", "Y") == "negative_unate"
+    assert timing_sense(CELLS["JU_BSTTL_NAND2_X1"], "A_F", "S_T") == "positive_unate"
+    with pytest.raises(CharError, match="binate"):
+        timing_sense(xor2, "A", "X")

@@ -51,6 +51,21 @@ def plan(corner, cells, root, netlists):
     return jobs
 
 
+def timing_sense(cell, related, pin):
+    """Unateness of pin in related over every state of the other inputs."""
+    others = [p for p in cell.inputs if p != related]
+    senses = set()
+    for k in range(2 ** len(others)):
+        state = {p: (k >> i) & 1 for i, p in enumerate(others)}
+        low = cell.evaluate({**state, related: 0})[pin]
+        high = cell.evaluate({**state, related: 1})[pin]
+        if low != high:
+            senses.add("positive_unate" if high else "negative_unate")
+    if len(senses) != 1:
+        raise CharError(f"{cell.name}: {pin} is {'binate' if senses else 'independent'} in {related}")
+    return senses.pop()
+
+
 def characterise(cell, results, vdd, lef):
     """Liberty data of one cell from the figures of its decks."""
     leakage, per_arc, caps = [], {}, {}
@@ -78,8 +93,7 @@ def characterise(cell, results, vdd, lef):
                         if len(by_slew) == len(SLEWS)}
                 delay, slew, energy, _ = measure.slowest(grid)
                 tables[direction] = (delay, slew, energy)
-            rises = cell.evaluate({**{p: 0 for p in cell.inputs}, **{related: 1}})[pin]
-            sense = "negative_unate" if (not cell.precharge and rises == 0) else "positive_unate"
+            sense = timing_sense(cell, related, pin)
             kind = "combinational_rise" if related in cell.data_pins else "combinational"
             arcs.append({"related": related, "sense": sense, "type": kind, "tables": tables})
         outputs[pin] = {"function": function, "loads": cell.loads[pin], "arcs": arcs}
