@@ -18,6 +18,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
 CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# kit gates of the WDDL pair, extracted for the delay bench
+KIT_EXTRACTED := build/extracted/sg13g2_and2_1.spice build/extracted/sg13g2_or2_1.spice
 TYPICAL := build/liberty/jutrack_tt_1p20V_25C.lib
 LIBS := $(TYPICAL) build/liberty/jutrack_ss_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -30,12 +32,12 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 CELL_LEFS := build/lef/jutrack_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
 
-.PHONY: library layouts views block test corners signoff check clean
+.PHONY: library layouts views block test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .PRECIOUS: build/extracted/%.spice
 
-library: layouts $(EXTRACTED) $(CAPS) $(LIBS) $(VERILOG)
+library: layouts $(EXTRACTED) $(KIT_EXTRACTED) $(CAPS) $(LIBS) $(VERILOG)
 
 # GDS and LEF only; the capacitance tables need a layout that matches its schematic
 layouts: $(GDS) $(LEF)
@@ -54,6 +56,9 @@ build/lef/jutrack_site.lef: jutrack/views/lef.py jutrack/template.py
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/jutrack.toml $*
+
+build/extracted/sg13g2_%.spice:
+	$(SIGNOFF) extract signoff/jutrack.toml sg13g2_$*
 
 build/doc/%.caps.rst: build/extracted/%.spice jutrack/views/caps.py
 	@mkdir -p $(@D)
@@ -98,10 +103,6 @@ views: library
 test:
 	$(PYTHON) -m pytest -q tests
 
-# own benches at the corners where signoff runs no mismatch samples
-corners: library
-	$(PYTHON) -m jutrack.benches.corners --samples 10
-
 signoff: library
 	$(SIGNOFF) run signoff/jutrack.toml
 
@@ -111,9 +112,6 @@ check: library block
 	echo "step pytest: $$((SECONDS - start)) s"
 	start=$$SECONDS
 	status=0
-	$(PYTHON) -m jutrack.benches.corners --samples 10 || status=$$?
-	echo "step corners: $$((SECONDS - start)) s"
-	start=$$SECONDS
 	$(SIGNOFF) run signoff/jutrack.toml || status=$$?
 	echo "step signoff: $$((SECONDS - start)) s"
 	exit $$status

@@ -23,18 +23,22 @@ Two choices fixed the deck cost. Each deck measures every arc that its event pro
 CI steps
 --------
 
-Minutes on two cores, from the CPU minutes of the runs on this machine, halved. ``.ci/run`` prints the time of each step.
+CPU minutes of each step, measured on the eight-core machine on the commit that moved the vmargin and keeper samples to all six corners, and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
 
-==================================================== ===========
-step                                                 minutes
-==================================================== ===========
-install (Debian packages, virtual environment)       0.5
-layouts, LEF, extraction, capacitance tables         0.7
-characterisation, tt and ss                          18.5
-pytest                                               1.0
-own benches at five corners, 10 samples each         4.9
-signoff run, with faults and the spec samples        9.5
-whole CI                                             35
-==================================================== ===========
+=================================================== ============ =============
+step                                                CPU minutes  on two cores
+=================================================== ============ =============
+install (Debian packages, virtual environment)      0.5          0.5
+library: layouts, LEF, extraction, capacitance      36.4         18.2
+tables, characterisation at tt and ss
+cellwall place and route                            0.2          0.2
+pytest                                              1.3          0.7
+signoff spec check (vmargin and keeper, 30 samples  38.5         19.3
+at six corners; delay at tt)
+signoff, every other check and the two faults       7.8          3.9
+whole CI                                            85           43
+=================================================== ============ =============
 
-This leaves 25 minutes. The cellwall place and route and the studies are not built yet and come out of that margin. The next levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.
+The library step is ``time make library`` (36.4 CPU minutes with the extractions), the spec line is ``/usr/bin/time signoff run signoff/jutrack.toml --only spec`` and the other signoff line is the whole run (46.3 CPU minutes) less the spec check. The spec check makes 180 vmargin and 180 keeper runs, about 6.3 CPU seconds each, and one delay run of 18 CPU seconds.
+
+This leaves 17 minutes on two cores. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.

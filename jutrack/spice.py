@@ -68,6 +68,15 @@ def run(deck, folder, name="deck"):
     return figures
 
 
+def subckt_ports(netlist, cell):
+    """Port order of a subcircuit, as its .subckt line gives it."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SpiceError(f"{netlist}: no .subckt {cell}")
+
+
 def pool(jobs, workers=None):
     """Run (deck, folder, name) jobs, one ngspice process each, workers sized to the cores."""
     workers = workers or os.cpu_count() or 1

@@ -1,7 +1,9 @@
+import tomllib
+
 import pytest
 
 from jutrack import spice
-from jutrack.benches import corners, keeper, vmargin
+from jutrack.benches import keeper, vmargin
 from jutrack.benches.protocol import Cycle, sources
 
 NETLIST = "build/extracted/JU_BSTTL_NAND2_X1.spice"
@@ -37,60 +39,20 @@ def test_keeper_missing_measurement_fails():
         keeper.figures({"threshold": [0.6], "vrise0": [1e-9], "write0": [1e-9], "vfall0": [2e-9]}, 1, 1, VDD)
 
 
+def test_late_data_rises_after_the_last_validity_input():
+    cycle = Cycle(1, 1, late_data=True)
+    text, _ = sources([cycle], VDD)
+    rise = {line.split()[0][1:]: float(line.split()[5]) for line in text.splitlines() if len(line.split()) > 5}
+    assert rise["A_T"] == pytest.approx(max(rise["A_V"], rise["B_V"]) + Cycle.LATE)
+    assert rise["A_T"] > max(rise["A_V"], rise["B_V"])
+
+
 def test_protocol_orders_the_validity_inputs():
     text, stop = sources([Cycle(1, 0, first="B_V")], VDD)
     a_v = next(line for line in text.splitlines() if line.startswith("vA_V"))
     b_v = next(line for line in text.splitlines() if line.startswith("vB_V"))
     assert float(b_v.split()[5]) < float(a_v.split()[5])
     assert stop == pytest.approx(3e-9)
-
-
-# JUDGING AGAINST THE LOCKED ROWS
-
-MIN_ROW = {"name": "vmargin_bsttl_nand2", "figure": "vmargin.bsttl_nand2_ps", "min": 20}
-MAX_ROW = {"name": "keeper_write", "figure": "keeper.write_ps", "max": 100}
-
-
-@pytest.mark.parametrize("values,held", [([20.0, 30.0], True), ([19.99, 30.0], False),
-                                         ([30.0, 19.99], False)])
-def test_min_row_just_past_its_bound(values, held):
-    worst, ok = corners.judge(MIN_ROW, [(v, "c") for v in values])
-    assert ok is held
-    assert worst[0] == min(values)
-
-
-@pytest.mark.parametrize("values,held", [([100.0, 50.0], True), ([100.01, 50.0], False),
-                                         ([50.0, 100.01], False)])
-def test_max_row_just_past_its_bound(values, held):
-    worst, ok = corners.judge(MAX_ROW, [(v, "c") for v in values])
-    assert ok is held
-    assert worst[0] == max(values)
-
-
-def test_row_without_values_fails():
-    assert corners.judge(MIN_ROW, []) == (None, False)
-
-
-def test_reconcile_with_the_pending_list():
-    results = [("ss", 1, {"vmargin.bsttl_nand2_ps": [25.0], "keeper.write_ps": [150.0]})]
-    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, {"keeper_write"})
-    assert not errors and "open" in lines[1]
-    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, set())
-    assert errors == ["keeper_write: 150.00 at ss sample 1, bound <= 100"]
-    lines, errors = corners.reconcile([MIN_ROW, MAX_ROW], results, {"keeper_write", "vmargin_bsttl_nand2"})
-    assert "remove own:corners:vmargin_bsttl_nand2" in errors[0]
-
-
-def test_corner_rows_follow_the_locked_limits():
-    found, rows = corners.limits("signoff/jutrack.limits.toml")
-    assert {"tt", "ss", "sf_cold", "sf_hot", "fs_cold", "fs_hot"} <= set(found)
-    assert {row["name"] for row in rows} >= {"vmargin_bsttl_nand2", "keeper_write", "keeper_hold"}
-
-
-def test_garbled_limits_fail(tmp_path):
-    bad = tmp_path / "bad.toml"
-    bad.write_text("[[corner]\nname = ")
-    assert corners.main(["--limits", str(bad), "--netlist", NETLIST]) == 1
 
 
 # STUB CELLS THROUGH THE WHOLE BENCH
@@ -187,3 +149,46 @@ def test_load_slack_without_both_charges_fails():
 def test_run_of_a_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("* broken\nr1 a\n.tran 1p 1n\n.end\n", tmp_path, "broken")
+
+
+# KEEPER HOLD ON A STUB WHOSE n1 DIPS AND RECOVERS
+
+KEEPER_STUB = "tests/cases/stub_keeper.spice"
+
+
+def keeper_stub(tmp_path, dip=None, drop=None):
+    text = open(KEEPER_STUB).read()
+    if dip is not None:
+        text = text.replace("dip=0.3", f"dip={dip}")
+    if drop is not None:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n"
+    path = tmp_path / "stub.spice"
+    path.write_text(text)
+    return path
+
+
+def hold_droops(tmp_path, capsys, netlist):
+    status = keeper.main(["tt", "1.2", "25", str(tmp_path / "run"), str(netlist)])
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("hold_droop_pct")]
+    return status, values
+
+
+def test_hold_is_taken_at_the_dip_not_at_the_end(tmp_path, capsys):
+    status, values = hold_droops(tmp_path, capsys, keeper_stub(tmp_path))
+    assert status == 0
+    assert values == pytest.approx([30.0, 30.0], abs=0.1)
+
+
+@pytest.mark.parametrize("dip,held", [(0.102, False), (0.098, True)])
+def test_hold_just_past_the_locked_bound(tmp_path, capsys, dip, held):
+    limits = tomllib.loads(open("signoff/jutrack.limits.toml").read())
+    bound = next(row["max"] for row in limits["spec"] if row["name"] == "keeper_hold")
+    status, values = hold_droops(tmp_path, capsys, keeper_stub(tmp_path, dip=dip))
+    assert status == 0 and len(values) == 2
+    assert all(value <= bound for value in values) is held
+
+
+def test_missing_n1_trace_fails_the_bench(tmp_path, capsys):
+    status, values = hold_droops(tmp_path, capsys, keeper_stub(tmp_path, drop="bn1"))
+    assert status == 1 and not values

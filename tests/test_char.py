@@ -4,7 +4,8 @@ import pytest
 
 from jutrack import spice
 from jutrack.char import decks, measure
-from jutrack.char.__main__ import CharError, main, ports_of
+from jutrack.char.__main__ import CharError, main
+from jutrack.spice import subckt_ports
 from jutrack.char.cells import SLEWS, Cell, Event
 
 RC = "tests/cases/char_rc.spice"
@@ -19,7 +20,7 @@ def rc_cell(loads):
 def run_rc(tmp_path, loads, slew):
     cell = rc_cell(loads)
     head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / RC}\n"
-    text, switched, _ = decks.event_deck(cell, ports_of(RC, "JU_RC"), cell.events[0], slew, head, VDD)
+    text, switched, _ = decks.event_deck(cell, subckt_ports(RC, "JU_RC"), cell.events[0], slew, head, VDD)
     found = spice.run(text, tmp_path, "rc")
     return measure.event_points(found, switched, cell.loads, VDD, len(SLEWS))
 
@@ -92,8 +93,8 @@ def test_unknown_cell_is_refused(tmp_path):
 
 
 def test_ports_of_a_missing_cell():
-    with pytest.raises(CharError):
-        ports_of(RC, "JU_OTHER")
+    with pytest.raises(spice.SpiceError, match="no .subckt JU_OTHER"):
+        subckt_ports(RC, "JU_OTHER")
 
 
 def test_timing_sense_over_every_state():

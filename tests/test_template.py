@@ -57,6 +57,22 @@ def test_tap_spacing_past_latch_up_rule():
     assert "LU.a" not in tp.check(TAP_MAX_SPACING=2 * tp.RULES["LU.a"])
 
 
+@pytest.mark.parametrize("rule", ["LU.a", "LU.b"])
+def test_tap_spacing_at_the_latch_up_limit(rule):
+    assert rule not in tp.check(TAP_MAX_SPACING=2 * tp.RULES[rule])
+    assert rule in tp.check(TAP_MAX_SPACING=2 * tp.RULES[rule] + 0.01)
+
+
+def test_pin_track_offset_just_past_the_side_clearances():
+    """A track so close to the cell edge that a pin or its pad meets the neighbour's."""
+    pin = tp.SIDE_CLEARANCE_M2 + tp.M2_PIN_WIDTH / 2
+    pad = tp.SIDE_CLEARANCE_M1 + tp.M1_PAD / 2
+    assert "M2.b" in tp.check(M2_TRACK_OFFSET=pin - STEP)
+    assert "M2.b" not in tp.check(M2_TRACK_OFFSET=pin)
+    assert "M1.b" in tp.check(M2_TRACK_OFFSET=pad - STEP)
+    assert "M1.b" not in tp.check(M2_TRACK_OFFSET=pad)
+
+
 def test_site_off_track_grid():
     assert "tracks" in tp.check(SITE_HEIGHT=5.00)
 

@@ -79,20 +79,23 @@ The keeper bench takes the threshold of the forward inverter n2 to S_T on the ce
 Validity order and keeper
 -------------------------
 
-``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair, and the droop of n1 at the end of 1 us of evaluation for the two classes that leave every n1 pair with one device off.
+``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair. It also prints the droop of n1 at its lowest point during 1 us of evaluation, for the two classes that leave every n1 pair with one device off.
 
-signoff samples these rows at tt only (30 mismatch samples). The own check ``jutrack.benches.corners`` runs the same benches at the other five corners with 10 mismatch samples each. Figures from ``signoff run signoff/jutrack.toml`` and ``make corners`` on the sizes above:
+signoff runs both benches with 30 mismatch samples at each of the six corners that the locked rows list, and the hold at ss, sf_hot and fs_hot without samples. The figures below are the least vmargin and the greatest write and release at each corner, from signoff's spec check on the sizes above (``signoff run signoff/jutrack.toml``, ``spec/values.csv`` of that run). The droop is the greater of the two hold classes, from ``signoff sim signoff/jutrack.toml keeper`` at each hot corner.
 
-================== ================= ======================= ==========
-row                tt, 30 samples    other corners, worst    bound
-================== ================= ======================= ==========
-vmargin            216 to 364 ps     69 ps at fs_cold        >= 20 ps
-keeper write       111 to 124 ps     203 ps at ss            <= 100 ps
-keeper release     142 to 174 ps     241 ps at fs_cold       <= 100 ps
-keeper hold        (hot corners)     0.10 % at fs_hot        <= 10 %
-================== ================= ======================= ==========
+========== ============ ============ ============== ===========
+corner     vmargin      write        release        hold droop
+========== ============ ============ ============== ===========
+tt         216 ps       124 ps       174 ps
+ss         322 ps       203 ps       225 ps         0.19 %
+sf_cold    69 ps        175 ps       188 ps
+sf_hot     406 ps       173 ps       176 ps         0.17 %
+fs_cold    58 ps        156 ps       241 ps
+fs_hot     332 ps       160 ps       206 ps         0.21 %
+bound      >= 20 ps     <= 100 ps    <= 100 ps      <= 10 %
+========== ============ ============ ============== ===========
 
-vmargin and hold pass. Write and release do not, and stay in ``signoff/pending``.
+vmargin and hold pass. Write and release miss at every corner and stay in ``signoff/pending``. The least write time is 111 ps, at tt.
 
 Sizing attempts
 ---------------
@@ -118,7 +121,7 @@ Write and release are set by the charge on n2 (the forward inverter's gates and 
 Layout
 ------
 
-The cell is 25.92 um wide (54 sites) and its area is 130.64 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 7.2 times larger.
+The cell is 25.92 um wide (54 sites) and its area is 130.64 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), against 18.14 um2 for the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1`` it replaces, so 7.2 times larger. The specification bounds it at 58.8 um2, 3.24 times the pair as in Table IV of the STTL paper, and that goal stands in ``signoff/pending``.
 
 From left to right the cell holds the output branch, the evaluation branch (mirrored), latch F, the stack with the precharge pair over its footer, and latch T. Latch T is the mirror image of latch F about the centre column of the footer, and n1 and n2 reach the precharge pair on equal Metal2 buses under the stack. V and the validity inputs cross both latches on Metal1, so that each latch sees the same wiring. The input pins are over the n1 half of the stack.
 
@@ -137,7 +140,26 @@ A_V to S_T             319 ps   427 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
 A_T to S_F             206 ps
 ====================== ======== ======== ==============================================
 
+Where a validity input switches S_V and one data output in the same step, the event's energy from the supply, less leakage and the CV2 of the loads that rise, is split equally between the two outputs' ``internal_power`` groups at every grid point. OpenSTA adds the groups of every output that switches, so the sum over the two outputs is the event energy. A data input switches one output, whose group carries the whole event.
+
 The inputs are heavy: A_T takes 5.2 fF and A_V 20.9 fF at tt (Liberty capacitance). A_V drives the long validity buses and the output NAND2's 1.6 um gates. S_T and S_F may drive 32 fF (``max_capacitance``), so one validity input of the next cell already uses most of S_V's 32 fF.
+
+Delay against the WDDL pair
+---------------------------
+
+``jutrack.benches.delay`` runs three chains of four extracted gates in one ngspice run at tt: JU_BSTTL_NAND2_X1 with each cell's S_T, S_F and S_V on the next cell's A_T, A_F and A_V and B held at 1, ``sg13g2_and2_1`` with B at 1 and ``sg13g2_or2_1`` with B at 0. Every gate is driven and loaded by a copy of itself. The delays are those of the third gate, from its input at VDD/2 to its output at VDD/2. With B at 1 the NAND2 inverts, so the third cell raises S_F in one cycle and S_T in the next. The figures below are from signoff's spec check (``signoff run signoff/jutrack.toml``, tt, no mismatch).
+
+============================ ============ ============ ==========
+path                         rise         fall         mean
+============================ ============ ============ ==========
+A_V to S_F                   361 ps       464 ps       413 ps
+A_V to S_T                   355 ps       450 ps       403 ps
+A_V to S_V                   772 ps       1200 ps      986 ps
+``sg13g2_and2_1`` A to X     69 ps        57 ps        63 ps
+``sg13g2_or2_1`` A to X      59 ps        92 ps        75 ps
+============================ ============ ============ ==========
+
+The WDDL pair's delay is the mean of the four kit delays, 69.3 ps. The data path of the cell is 5.96 times that (``delay_bsttl_nand2``, bound 2.78) and S_V 14.2 times (``delay_validity_bsttl_nand2``, bound 3.6). Both rows stand in ``signoff/pending``. In the chain A_V rises with a 268 ps slew and falls with a 331 ps slew, because S_V drives the next cell's 20.9 fF of A_V.
 
 Extracted capacitance
 ---------------------

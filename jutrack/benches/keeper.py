@@ -46,13 +46,13 @@ def deck(head, vdd):
             lines.append(f"meas tran write{k} when v(xdut.n2)=$threshold fall=1 from={begin:g}")
             lines.append(f"meas tran release{k} when v(xdut.n2)=$threshold rise=1 from={end:g}")
         else:
-            lines.append(f"meas tran held{k} find v(xdut.n1) at={end - 1e-12:g}")
+            lines.append(f"meas tran held{k} min v(xdut.n1) from={begin:g} to={end:g}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(writes), len(runs)
 
 
 def figures(found, writes, total, vdd):
-    """write_ps, release_ps and hold_droop_pct of every cycle."""
+    """write_ps, release_ps and hold_droop_pct of every cycle; the droop is taken at n1's lowest point."""
     def get(name):
         try:
             return found[name][-1]
@@ -74,7 +74,7 @@ def measure(head, vdd, folder):
 
 def main(argv):
     try:
-        head, vdd, folder = setup(CELL, argv)
+        head, vdd, folder, _ = setup(CELL, argv)
         result = measure(head, vdd, folder)
     except spice.SpiceError as error:
         print(f"keeper: {error}", file=sys.stderr)

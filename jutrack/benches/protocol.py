@@ -78,7 +78,7 @@ def starts(cycles):
 def setup(cell, argv):
     """Header and netlist of a run: from signoff's environment, or from the arguments.
 
-    Returns (header lines, vdd, run folder).
+    Returns (header lines with the netlist included, vdd, run folder, netlist).
     """
     if "SIGNOFF_HEADER" in os.environ:
         head = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -94,7 +94,7 @@ def setup(cell, argv):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise spice.SpiceError(f"no netlist {netlist}")
-    return head + f".include {netlist}\n", vdd, folder
+    return head + f".include {netlist}\n", vdd, folder, netlist
 
 
 def instance(cell):

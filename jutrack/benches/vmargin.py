@@ -65,7 +65,7 @@ def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1"):
 
 def main(argv):
     try:
-        head, vdd, folder = setup("JU_BSTTL_NAND2_X1", argv)
+        head, vdd, folder, _ = setup("JU_BSTTL_NAND2_X1", argv)
         found = measure(head, vdd, folder)
     except spice.SpiceError as error:
         print(f"vmargin: {error}", file=sys.stderr)

@@ -14,14 +14,6 @@ class CharError(Exception):
     pass
 
 
-def ports_of(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharError(f"{netlist}: no .subckt {cell}")
-
-
 def area_of(lef, cell):
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.M)
     if not match:
@@ -37,7 +29,7 @@ def plan(corner, cells, root, netlists):
         netlist = Path(netlists, f"{cell.name}.spice").resolve()
         if not netlist.is_file():
             raise CharError(f"no netlist {netlist}; run make library")
-        ports = ports_of(netlist, cell.name)
+        ports = spice.subckt_ports(netlist, cell.name)
         include = head + f".include {netlist}\n"
         for event in cell.events:
             for slew in SLEWS:

@@ -12,7 +12,8 @@ def event_points(found, switched, loads, vdd, instances):
     """Delay, slew (ns) and energy (pJ) of every switched output, per step and instance.
 
     Energy is what the instance's supply gives over the step, less its leakage before
-    the step and the CV2 of the loads that rise.
+    the step and the CV2 of the loads that rise. Where one step switches several outputs,
+    each output's group carries an equal share, so that their sum is the step's energy.
     Returns {(related, edge, output, direction): [(delay, slew, energy) per instance]}
     and {(related, edge): capacitance in pF}.
     """
@@ -26,13 +27,13 @@ def event_points(found, switched, loads, vdd, instances):
                 if direction == "rise":
                     energy -= loads[out][k] * 1e-12 * vdd * vdd
             leak = -get(found, f"leak{index}_{k}") * vdd
+            share = (energy - leak * window) / max(len(outs), 1)
             for out, direction in outs.items():
                 delay = get(found, f"d{index}_{out}_{k}") - t_in
                 low, high = get(found, f"lo{index}_{out}_{k}"), get(found, f"hi{index}_{out}_{k}")
                 slew = abs(high - low)
-                # every output's group carries the whole step, as signoff's energy check counts it
                 arcs.setdefault((pin, edge, out, direction), []).append(
-                    (delay * 1e9, slew * 1e9, (energy - leak * window) * 1e12))
+                    (delay * 1e9, slew * 1e9, share * 1e12))
     return arcs, caps
 
 

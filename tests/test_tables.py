@@ -1,0 +1,58 @@
+import pytest
+
+from jutrack.char import tables
+
+CASE = "tests/cases/tables_case.lib"
+
+
+def rise_from_a():
+    return tables.table(CASE, "CASE_X1", "Y", "A", "cell_rise")
+
+
+def test_grid_points_are_returned_as_they_are():
+    index_1, index_2, rows = rise_from_a()
+    assert tables.interpolate(index_1, index_2, rows, 0.1, 0.001) == pytest.approx(10)
+    assert tables.interpolate(index_1, index_2, rows, 0.3, 0.021) == pytest.approx(60)
+
+
+def test_between_points_in_both_directions():
+    index_1, index_2, rows = rise_from_a()
+    assert tables.interpolate(index_1, index_2, rows, 0.2, 0.001) == pytest.approx(20)
+    assert tables.interpolate(index_1, index_2, rows, 0.1, 0.016) == pytest.approx(30)
+    assert tables.interpolate(index_1, index_2, rows, 0.2, 0.006) == pytest.approx(25)
+
+
+def test_past_the_edges_is_linear():
+    index_1, index_2, rows = rise_from_a()
+    assert tables.interpolate(index_1, index_2, rows, 0.5, 0.001) == pytest.approx(50)
+    assert tables.interpolate(index_1, index_2, rows, 0.1, 0.0) == pytest.approx(9)
+
+
+def test_arc_is_taken_by_its_related_pin():
+    index_1, index_2, rows = tables.table(CASE, "CASE_X1", "Y", "B", "cell_rise")
+    assert rows[0] == [1, 2, 4]
+
+
+def test_capacitance():
+    assert tables.capacitance(CASE, "CASE_X1", "A") == pytest.approx(0.002)
+    with pytest.raises(tables.LibertyError, match="no capacitance"):
+        tables.capacitance(CASE, "CASE_X1", "B")
+
+
+@pytest.mark.parametrize("cell,pin,related,kind,message", [
+    ("CASE_X2", "Y", "A", "cell_rise", "no cell"),
+    ("CASE_X1", "Z", "A", "cell_rise", "no pin"),
+    ("CASE_X1", "Y", "C", "cell_rise", "no cell_rise"),
+    ("CASE_X1", "Y", "B", "cell_fall", "no cell_fall"),
+    ("CASE_X1", "Y", "A", "cell_fall", "does not fit"),
+])
+def test_missing_or_garbled_tables_fail(cell, pin, related, kind, message):
+    with pytest.raises(tables.LibertyError, match=message):
+        tables.table(CASE, cell, pin, related, kind)
+
+
+def test_unbalanced_braces_fail(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(open(CASE).read().rsplit("}", 3)[0])
+    with pytest.raises(tables.LibertyError, match="unbalanced"):
+        tables.table(broken, "CASE_X1", "Y", "A", "cell_rise")
