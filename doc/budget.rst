@@ -36,9 +36,8 @@ pytest                                              1.3          0.7
 signoff spec check (vmargin and keeper, 30 samples  38.5         19.3
 at six corners; delay at tt)
 signoff, every other check and the two faults       7.8          3.9
-whole CI                                            85           43
 =================================================== ============ =============
 
 The library step is ``time make library`` (36.4 CPU minutes with the extractions), the spec line is ``/usr/bin/time signoff run signoff/jutrack.toml --only spec`` and the other signoff line is the whole run (46.3 CPU minutes) less the spec check. The spec check makes 180 vmargin and 180 keeper runs, about 6.3 CPU seconds each, and one delay run of 18 CPU seconds.
 
-This leaves 17 minutes on two cores. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.
+The whole ``.ci/run`` on a clean clone of the same commit, with an empty HOME, took 78 CPU minutes (``time .ci/run``: 12 min 35 s on eight cores, with the steps at install 14 s, library 289 s, place and route 8 s, pytest 70 s and signoff 371 s). The step figures above come from separate runs in a working copy and add up to 85. On two cores the clean run comes to about 39 minutes, which leaves 21 minutes. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.
