@@ -147,7 +147,7 @@ The inputs are heavy: A_T takes 5.2 fF and A_V 20.9 fF at tt (Liberty capacitanc
 Delay against the WDDL pair
 ---------------------------
 
-``jutrack.benches.delay`` runs three chains of four extracted gates in one ngspice run at tt: JU_BSTTL_NAND2_X1 with each cell's S_T, S_F and S_V on the next cell's A_T, A_F and A_V and B held at 1, ``sg13g2_and2_1`` with B at 1 and ``sg13g2_or2_1`` with B at 0. Every gate is driven and loaded by a copy of itself. The delays are those of the third gate, from its input at VDD/2 to its output at VDD/2. With B at 1 the NAND2 inverts, so the third cell raises S_F in one cycle and S_T in the next. The figures below are from signoff's spec check (``signoff run signoff/jutrack.toml``, tt, no mismatch).
+``jutrack.benches.delay`` runs three chains of four extracted gates in one ngspice run at tt: JU_BSTTL_NAND2_X1 with each cell's S_T, S_F and S_V on the next cell's A_T, A_F and A_V and B held at 1, ``sg13g2_and2_1`` with B at 1 and ``sg13g2_or2_1`` with B at 0. Every gate is driven and loaded by a copy of itself. The delays are those of the third gate, from its input at VDD/2 to its output at VDD/2. With B at 1 the NAND2 inverts, so the third cell raises S_F in one cycle and S_T in the next. The figures below are those that the bench printed in signoff's spec check (``signoff run signoff/jutrack.toml``, tt, no mismatch, ``spec/delay/tt/command.log`` of that run).
 
 ============================ ============ ============ ==========
 path                         rise         fall         mean
