@@ -40,4 +40,4 @@ signoff, every other check and the two faults       7.8          3.9
 
 The library step is ``time make library`` (36.4 CPU minutes with the extractions), the spec line is ``/usr/bin/time signoff run signoff/jutrack.toml --only spec`` and the other signoff line is the whole run (46.3 CPU minutes) less the spec check. The spec check makes 180 vmargin and 180 keeper runs, about 6.3 CPU seconds each, and one delay run of 18 CPU seconds.
 
-The whole ``.ci/run`` on a clean clone of the same commit, with an empty HOME, took 78 CPU minutes (``time .ci/run``: 12 min 35 s on eight cores, with the steps at install 14 s, library 289 s, place and route 8 s, pytest 70 s and signoff 371 s). The step figures above come from separate runs in a working copy and add up to 85. On two cores the clean run comes to about 39 minutes, which leaves 21 minutes. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.
+The whole ``.ci/run`` on a clean clone of the same commit, with an empty HOME, took 78 CPU minutes (``time .ci/run``: 12 min 35 s on eight cores, with the steps at install 14 s, library 289 s, place and route 8 s, pytest 70 s and signoff 371 s). A second clean run, on the commit that only amended the datasheet, took 84.8 CPU minutes (13 min 35 s, with signoff at 428 s). The step figures above come from separate runs in a working copy and add up to 85. On two cores the clean runs come to 39 to 42 minutes, which leaves at least 18 minutes. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.

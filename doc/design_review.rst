@@ -61,7 +61,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - About 760 characterisation decks at two corners take about 52 minutes on two cores.
      - A pilot times one BSTTL deck, and ``doc/budget.rst`` is written from measured seconds. One deck measures every arc of its event. CI prints each step's time.
-     - The pilot and the step times in ``doc/budget.rst`` (43 minutes on two cores for the whole CI), and the step times that ``.ci/run`` prints.
+     - The pilot and the step times in ``doc/budget.rst`` (the whole CI at 39 to 42 minutes on two cores, from two clean runs), and the step times that ``.ci/run`` prints.
    * - R11
      - high
      - The full synthesis study takes about 27 CPU minutes for the jutrack block alone.
@@ -84,7 +84,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - Not built yet. It stands in ``signoff/pending`` as ``plan:study:postroute_vmargin``, and nothing has been simulated for it.
    * - S2
      - medium
-     - The pending list held the row ``plan:spec:corner_samples`` with a ``tool:`` reason, saying that signoff ran the mismatch samples of the vmargin and keeper rows at tt only. The locked rows named no corners then, and signoff samples a row at every corner that the row lists. A trial row with 3 samples at tt and ss gave 18 keeper values, the worst at ss, sample 1. The fault was in our reading of the rows, not in signoff.
+     - The pending list held the row ``plan:spec:corner_samples`` with a ``tool:`` reason, saying that signoff ran the mismatch samples of the vmargin and keeper rows at tt only. The locked rows named no corners then, and signoff samples a row at every corner that the row lists. The change of the locked rows reports a trial row with 3 samples at tt and ss that gave 18 keeper values, the worst at ss, sample 1. We did not run that trial. Here the six-corner rows gave values at every corner. The fault was in our reading of the rows, not in signoff.
      - The locked vmargin, keeper_write and keeper_release rows list all six corners. The ``tool:`` row, the ``own:corners`` rows and ``jutrack.benches.corners`` with its make target and CI step are removed.
      - signoff's spec check in ``.ci/run``, which prints the vmargin and keeper values of 30 samples at each of the six corners. ``signoff/pending`` holds no ``own:corners`` row.
    * - T2

@@ -5,8 +5,8 @@ import pytest
 from jutrack import spice
 from jutrack.char import decks, measure
 from jutrack.char.__main__ import CharError, main
-from jutrack.spice import subckt_ports
 from jutrack.char.cells import SLEWS, Cell, Event
+from jutrack.spice import subckt_ports
 
 RC = "tests/cases/char_rc.spice"
 VDD = 1.2
