@@ -1,5 +1,5 @@
 # Place and route of one block on JuSite rows. Settings come from the environment:
-# DESIGN, NETLIST, LEFS, LIB, OUT, CORE_W, CORE_H.
+# DESIGN, NETLIST, LEFS, LIB, OUT, CORE_W, CORE_H, and TAPLESS, the masters without guard strips.
 
 proc fail {message} {
   puts stderr "flow: $message"
@@ -23,6 +23,7 @@ set lib [setting LIB]
 set out [setting OUT]
 set core_w [setting CORE_W]
 set core_h [setting CORE_H]
+set tapless [setting TAPLESS none]
 set tech_lef [setting TECH_LEF $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
 
 # TEMPLATE, as in jutrack/template.py
@@ -31,7 +32,8 @@ set row_h 5.04
 set m1_pitch 0.42
 set m2_pitch 0.48
 set m2_offset 0.24
-set margin 6.72                       ;# a multiple of both track pitches
+set margin_x 6.72                     ;# a multiple of the Metal2 pitch
+set margin_y 10.08                    ;# a multiple of the row height and the Metal1 pitch
 set tap_distance 25
 
 # READ
@@ -57,10 +59,10 @@ foreach inst [$block getInsts] {
 }
 
 # FLOORPLAN AND TRACKS
-set die_w [expr {$core_w + 2 * $margin}]
-set die_h [expr {$core_h + 2 * $margin}]
+set die_w [expr {$core_w + 2 * $margin_x}]
+set die_h [expr {$core_h + 2 * $margin_y}]
 if {[catch {initialize_floorplan -site $site -die_area "0 0 $die_w $die_h" \
-  -core_area "$margin $margin [expr {$margin + $core_w}] [expr {$margin + $core_h}]"} message]} {
+  -core_area "$margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]"} message]} {
   fail "floorplan: $message"
 }
 foreach layer {Metal1 Metal3 Metal5} {
@@ -70,8 +72,26 @@ foreach layer {Metal2 Metal4} {
   make_tracks $layer -x_offset $m2_offset -x_pitch $m2_pitch -y_offset 0 -y_pitch $m1_pitch
 }
 
-# TAPS, at both row ends and at most tap_distance apart
-tapcell -tapcell_master JU_TAP -endcap_master JU_TAP -distance $tap_distance
+# ENDCAPS AND TAPS
+# Cells with guard strips tap themselves, so JU_TAP goes inside a row only when a
+# tapless cell is in the design.
+set needs_taps 0
+foreach inst [$block getInsts] {
+  if {[lsearch -exact $tapless [[$inst getMaster] getName]] >= 0} {
+    set needs_taps 1
+  }
+}
+place_endcaps -left_edge JU_TAP -right_edge JU_TAP
+if {$needs_taps} {
+  place_tapcells -master JU_TAP -distance $tap_distance
+}
+set taps 0
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getName] eq "JU_TAP"} {
+    incr taps
+  }
+}
+puts "flow: $taps JU_TAP placed, tapless cells [expr {$needs_taps ? "present" : "absent"}]"
 
 # POWER: Metal1 rails, Metal4 straps
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -101,6 +121,38 @@ foreach inst [$block getInsts] {
   }
 }
 
+# FILL GAPS
+# A gap of two sites leaves 0.48 um between the NWells of its neighbours, under NW.b.
+# Until JU_FILL1 and JU_FILL4 exist, JU_TAP (two sites) fills every gap of two sites or
+# more, and an odd gap keeps one free site, across which both NWells already meet.
+set tap_master [[ord::get_db] findMaster JU_TAP]
+set tap_w [$tap_master getWidth]
+set fills 0
+foreach row [$block getRows] {
+  set box [$row getBBox]
+  set site_w [[$row getSite] getWidth]
+  set spans {}
+  foreach inst [$block getInsts] {
+    set ibox [$inst getBBox]
+    if {[$ibox yMin] == [$box yMin]} {
+      lappend spans [list [$ibox xMin] [$ibox xMax]]
+    }
+  }
+  set x [$box xMin]
+  foreach span [lsort -integer -index 0 $spans] {
+    set gap [expr {([lindex $span 0] - $x) / $site_w}]
+    for {set k 0} {$k < $gap / 2} {incr k} {
+      set fill [odb::dbInst_create $block $tap_master "FILL_$fills"]
+      $fill setOrient [$row getOrient]
+      $fill setLocation [expr {$x + $k * $tap_w}] [$box yMin]
+      $fill setPlacementStatus PLACED
+      incr fills
+    }
+    set x [expr {max($x, [lindex $span 1])}]
+  }
+}
+puts "flow: $fills JU_TAP placed as fill"
+
 # ROUTE, a fixed seed and a bounded number of iterations
 global_route
 detailed_route -or_seed 42 -droute_end_iter 64 -output_drc $out/route_drc.rpt -verbose 0
@@ -112,4 +164,4 @@ if {$violations > 0} {
 # WRITE
 write_def $out/$design.def
 write_db $out/$design.odb
-puts "flow: $design: [llength [$block getInsts]] instances, die $die_w x $die_h um"
+puts "flow: $design: [llength [$block getInsts]] instances, die [format %.2f $die_w] x [format %.2f $die_h] um"

@@ -72,4 +72,4 @@ The T and F pins of one dual-rail signal are on adjacent tracks, mirrored about 
 Tap policy
 ----------
 
-Cells drawn by our PCells carry both guard strips and are tapped by themselves. Cells from lclayout may come without strips. Those are listed as tapless, and the block flow places ``JU_TAP`` at both row ends and at most 25 um apart, which keeps every device within 20 um of a tap (LU.a, LU.b). ``JU_TAP`` is two sites wide, because one site would leave its ptap1 pSD band below the minimum area (pSD.k). It is also the library's endcap.
+Cells drawn by our PCells carry both guard strips and are tapped by themselves. Cells from lclayout may come without strips. Those are listed as tapless (``TAPLESS`` in the Makefile). The block flow places ``JU_TAP`` at both row ends, and at most 25 um apart in every row when a tapless cell is in the design, which keeps every device within 20 um of a tap (LU.a, LU.b). ``JU_TAP`` is two sites wide, because one site would leave its ptap1 pSD band below the minimum area (pSD.k). It is also the library's endcap.

@@ -2,6 +2,8 @@ import tomllib
 
 import pytest
 
+from jutrack.char.cells import TRIPLE_LOADS
+
 from jutrack import spice
 from jutrack.benches import keeper, vmargin
 from jutrack.benches.protocol import Cycle, sources
@@ -134,16 +136,26 @@ cst S_T 0 30f
     assert bench["write_ps"][0] == pytest.approx(plain, abs=1.0)
 
 
-def test_load_slack_takes_the_larger_charge_in_both_orders():
-    for charges in ([-3e-15, -6e-15], [-6e-15, -3e-15]):
+def test_load_slack_takes_the_largest_charge_in_both_orders():
+    for charges in ([-3e-15] * 7 + [-6e-15], [-6e-15] + [-3e-15] * 7):
         pin, slack = vmargin.load_slack({"charge": charges}, VDD)
         assert pin == pytest.approx(5.0)
         assert slack == pytest.approx((vmargin.DATA_LOAD - 4 * 5e-15 - vmargin.WIRE) * 1e15)
 
 
-def test_load_slack_without_both_charges_fails():
+def test_load_slack_without_every_charge_fails():
     with pytest.raises(spice.SpiceError, match="charge"):
-        vmargin.load_slack({"charge": [-3e-15]}, VDD)
+        vmargin.load_slack({"charge": [-3e-15] * 7}, VDD)
+
+
+def test_vmargin_deck_measures_every_data_input_in_both_states():
+    text, _ = vmargin.deck("JU_BSTTL_NAND2_X1", "* head", VDD)
+    measured = [line.split()[4] for line in text.splitlines() if line.startswith("meas tran charge")]
+    assert sorted(measured) == sorted(f"i(v{pin})" for pin in vmargin.DATA_PINS for _ in range(2))
+
+
+def test_max_capacitance_is_the_vmargin_load():
+    assert max(TRIPLE_LOADS) * 1e-12 == pytest.approx(vmargin.DATA_LOAD)
 
 
 def test_run_of_a_broken_deck_fails(tmp_path):

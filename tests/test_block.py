@@ -2,16 +2,21 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block" / "cellwall"))
+import network  # noqa: E402
 
 LEFS = "lef/jutrack_site.lef lef/JU_TAP.lef lef/JU_INV_X1.lef lef/JU_BSTTL_NAND2_X1.lef"
 WALL = "block/cellwall/cellwall.v"
 
 
 def flow(tmp_path, **settings):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     openroad = shutil.which("openroad")
     assert openroad, "openroad is needed for this test"
     env = {**os.environ, "DESIGN": "cellwall", "NETLIST": WALL, "LEFS": LEFS,
@@ -36,7 +41,7 @@ def test_unknown_cell_stops_the_flow(tmp_path):
 
 def test_cell_left_unplaced_stops_the_flow(tmp_path):
     """Three rows of 57 sites: the 54-site NAND2 fits no row between its endcaps."""
-    status, log = flow(tmp_path, CORE_W="27.36", CORE_H="15.12")
+    status, log = flow(tmp_path, NETLIST="tests/cases/cellwall_one_nand2.v", CORE_W="27.36", CORE_H="15.12")
     assert status != 0
     assert "flow: cells left unplaced" in log
 
@@ -48,3 +53,85 @@ def test_cellwall_uses_every_row_cell_with_a_layout():
              if Path(f"jutrack/layout/{cell.lower()}.py").exists() and cell != tap]
     used = set(re.findall(r"^\s*(JU_\w+)\s+\w+\s*\(", Path(WALL).read_text(), re.M))
     assert drawn and set(drawn) <= used, f"missing from {WALL}: {sorted(set(drawn) - used)}"
+
+
+def taps_placed(log):
+    found = re.search(r"^flow: (\d+) JU_TAP placed", log, re.M)
+    assert found, log[-2000:]
+    return int(found.group(1))
+
+
+def test_taps_only_with_a_tapless_cell(tmp_path):
+    """Two rows of 125 sites: endcaps alone, then taps every 25 um once JU_INV_X1 counts as tapless."""
+    small = {"NETLIST": "tests/cases/cellwall_inverters.v", "CORE_W": "60.00", "CORE_H": "10.08"}
+    status, log = flow(tmp_path / "self", **small)
+    assert status == 0, log[-2000:]
+    assert taps_placed(log) == 4
+    status, log = flow(tmp_path / "tapless", TAPLESS="JU_INV_X1", **small)
+    assert status == 0, log[-2000:]
+    assert taps_placed(log) > 4
+
+
+# RANDOM NETWORK OF CELLWALL
+
+def instances(text):
+    """(master, name, {pin: net}) of every instance in a Verilog netlist."""
+    out = []
+    for master, name, body in re.findall(r"^\s*(JU_\w+)\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
+        out.append((master, name, dict(re.findall(r"\.(\w+)\((\w+)\)", body))))
+    return out
+
+
+def test_committed_wall_is_the_generator_output():
+    first = Path(WALL).read_text().splitlines()[0]
+    cells, seed = map(int, re.search(r"--cells (\d+) --seed (\d+)", first).groups())
+    assert Path(WALL).read_text() == network.verilog(cells, seed)
+
+
+def test_network_inputs_come_from_ports_or_earlier_cells():
+    gates = [(name, pins) for master, name, pins in instances(Path(WALL).read_text())
+             if master == network.NAND2 and name != "nand2"]
+    assert len(gates) >= 20
+    driven = {}
+    for name, pins in gates:
+        for side in "AB":
+            nets = [pins[f"{side}_{rail}"] for rail in network.RAILS]
+            stems = {net.rsplit("_", 1)[0] for net in nets}
+            assert len(stems) == 1, f"{name}: {side} rails from different sources {nets}"
+            stem = stems.pop()
+            assert stem.startswith("p") or driven.get(stem), f"{name}: {side} from {stem}, not yet driven"
+        stem = pins["S_T"].rsplit("_", 1)[0]
+        assert all(pins[f"S_{rail}"] == f"{stem}_{rail.lower()}" for rail in network.RAILS)
+        driven[stem] = name
+
+
+def test_core_reaches_the_utilisation(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
+                   "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
+    width, height, reached = network.core(WALL, [lef], 0.65, 8)
+    assert height == pytest.approx(8 * 5.04)
+    assert 0.64 <= reached <= 0.65
+    assert round(width / 0.48, 6) == round(width / 0.48)
+
+
+def test_core_is_at_least_the_widest_cell(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
+                   "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
+    width, _, _ = network.core(WALL, [lef], 0.65, 200)
+    assert width == pytest.approx(14.40)
+
+
+def test_core_needs_every_size(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
+    with pytest.raises(ValueError, match="no LEF size for JU_BSTTL_NAND2_X1"):
+        network.core(WALL, [lef], 0.65, 8)
+
+
+def test_core_of_a_netlist_without_cells_fails(tmp_path):
+    empty = tmp_path / "empty.v"
+    empty.write_text("module cellwall (a);\n  input a;\nendmodule\n")
+    with pytest.raises(ValueError, match="no cell instances"):
+        network.core(empty, ["lef/JU_INV_X1.lef"], 0.65, 8)

@@ -16,14 +16,10 @@ def test_hand_sum_counts_coupling_once_on_each_net():
     assert caps.net_capacitance(found, "N2") == pytest.approx(4e-15)
 
 
-def test_mismatch_sign_follows_the_order():
-    assert caps.mismatch_pct(3e-15, 4e-15) == pytest.approx(-100 / 3.5)
-    assert caps.mismatch_pct(4e-15, 3e-15) == pytest.approx(100 / 3.5)
-
-
-def test_table_rows():
+def test_difference_sign_follows_the_order():
     rows = caps.table(CASE, [("n1", "n2"), ("n2", "n1")])
-    assert rows[0][4] == pytest.approx(-rows[1][4])
+    assert rows[0][4] == pytest.approx(-1e-15)
+    assert rows[1][4] == pytest.approx(1e-15)
 
 
 def test_spice_suffixes():

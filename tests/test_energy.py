@@ -32,8 +32,8 @@ def characterised(tmp_path, name):
 def supply_energy(tmp_path, name, times):
     """Energy in pJ of each measured step of one instance, written apart from the characteriser.
 
-    Supply energy over 3 ns from 50 ps before the step, less the leakage of the 200 ps before
-    it, less C V2 of each load that the step raises.
+    Supply energy from 50 ps before the step for 3 ns or up to 50 ps before the next step,
+    less the leakage of the 200 ps before it, less C V2 of each load that the step raises.
     """
     load = CELL.loads["S_T"][COLUMN] * 1e-12
     lines = [f"* supply energy of {name}", head(),
@@ -44,7 +44,8 @@ def supply_energy(tmp_path, name, times):
              f".tran 2p {times[-1][0] + 4e-9:g} 0 10p"]
     for index in event(name).measured:
         start = times[index][0]
-        lines.append(f".meas tran supply{index} integ i(vsupply) from={start - 50e-12:g} to={start + 3e-9:g}")
+        stop = min([start + 3e-9] + [t - 50e-12 for t, _ in times[index + 1:]])
+        lines.append(f".meas tran supply{index} integ i(vsupply) from={start - 50e-12:g} to={stop:g}")
         lines.append(f".meas tran quiet{index} avg i(vsupply) from={start - 250e-12:g} to={start - 50e-12:g}")
     found = spice.run("\n".join(lines) + "\n.end\n", tmp_path / "plain", "plain")
     energies = {}
@@ -53,7 +54,8 @@ def supply_energy(tmp_path, name, times):
         old, new = CELL.evaluate(CELL.levels(event(name).steps[:index])), CELL.evaluate(after)
         raised = sum(1 for pin in new if new[pin] and not old[pin])
         supply = -found[f"supply{index}"][0] * VDD
-        leakage = -found[f"quiet{index}"][0] * VDD * (3e-9 + 50e-12)
+        stop = min([times[index][0] + 3e-9] + [t - 50e-12 for t, _ in times[index + 1:]])
+        leakage = -found[f"quiet{index}"][0] * VDD * (stop - times[index][0] + 50e-12)
         energies[index] = (supply - leakage - raised * load * VDD ** 2) * 1e12
     return energies
 

@@ -159,3 +159,29 @@ def test_pininfo_that_misses_a_port(tmp_path):
     schematic.write_text(".SUBCKT JU_CASE A Y VDD VSS\n*.PININFO A:I VDD:B VSS:B\n.ENDS\n")
     with pytest.raises(lef.LefError, match="does not list its ports"):
         lef.abstract(gds, NAME, str(schematic))
+
+
+def test_pin_with_a_stub_keeps_every_piece(tmp_path):
+    gds = make_gds(tmp_path / "stub.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(NAME)
+    cell.shapes(layer(layout, "Metal2")).insert(um_box(tp.m2_track(2), 2.84, 1.30, 2.94))
+    layout.write(gds)
+    out = tmp_path / "stub.lef"
+    lef.write_cell_lef(gds, NAME, SCHEMATIC, str(out))
+    pin = out.read_text().split("PIN Y")[1].split("END Y")[0]
+    assert pin.count("RECT") >= 2
+    assert "1.3 2.94" in pin
+
+
+def test_label_on_the_stub_of_a_pin_fails(tmp_path):
+    gds = make_gds(tmp_path / "stub.gds", pins={"A": (tp.m2_track(0), tp.M2_PIN_WIDTH)})
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(NAME)
+    cell.shapes(layer(layout, "Metal2")).insert(um_box(tp.m2_track(0), 2.40, 1.30, 2.64))
+    cell.shapes(layer(layout, "Metal2.text")).insert(db.Text("Y", db.Trans(tp.dbu(1.2), tp.dbu(2.52))))
+    layout.write(gds)
+    with pytest.raises(lef.LefError, match="pin Y at x = .* is off the Metal2 tracks"):
+        lef.abstract(gds, NAME, SCHEMATIC)

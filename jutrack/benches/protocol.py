@@ -7,7 +7,7 @@ from jutrack import spice
 
 PORTS = ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V", "S_T", "S_F", "S_V", "VDD", "VSS"]
 EDGE = 50e-12               # 0 to 100 % input ramp
-DATA_LOAD = 32e-15          # largest load of the S_T and S_F tables, their max_capacitance
+DATA_LOAD = 54e-15          # largest load of the S_T and S_F tables, their max_capacitance
 VALID_LOAD = 1e-15          # smallest load of the S_V table
 WIRE = 10e-15               # wire in the max_capacitance rule
 
@@ -21,6 +21,7 @@ class Cycle:
     evaluate: float = 1.8e-9    # validity high for this long
     period: float = 3e-9
     late_data: bool = False     # data rails rise in evaluation, LATE after the last validity
+    b_later: float = 0.0        # B rails rise this much after the A rails
 
     DATA = 0.2e-9
     VALID = 0.6e-9
@@ -52,7 +53,8 @@ def sources(cycles, vdd):
     points = {pin: [(0.0, 0.0)] for pin in ("A_T", "A_F", "A_V", "B_T", "B_F", "B_V")}
     start = 0.0
     for cycle in cycles:
-        highs = {pin: (cycle.data_rise, cycle.precharge + cycle.STAGGER)
+        highs = {pin: (cycle.data_rise + (cycle.b_later if pin[0] == "B" else 0.0),
+                       cycle.precharge + cycle.STAGGER)
                  for pin, level in cycle.rails().items() if level}
         for pin, rise in cycle.valid_times().items():
             highs[pin] = (rise, cycle.precharge)

@@ -10,11 +10,17 @@ def cycles():
     return [Cycle(a, b, first) for first in ("A_V", "B_V") for a in (0, 1) for b in (0, 1)]
 
 
+DATA_PINS = ("A_T", "A_F", "B_T", "B_F")
+STAGGER_B = 0.3e-9          # B rails rise after the A rails, so their coupling is charged too
+WINDOW = 0.25e-9
+
+
 def deck(cell, head, vdd):
-    """Every cycle's crossings, and the charge that A_T draws on its first rise in precharge."""
+    """Every cycle's crossings, and the charge that each data input draws on a rise in
+    precharge and on one in evaluation."""
     runs = cycles()
-    pin_cycle = Cycle(1, 1, late_data=True)
-    stimulus, stop = sources(runs + [pin_cycle], vdd)
+    late = [Cycle(1, 1, late_data=True, b_later=STAGGER_B), Cycle(0, 0, late_data=True, b_later=STAGGER_B)]
+    stimulus, stop = sources(runs + late, vdd)
     lines = [f"* vmargin of {cell}", head, instance(cell), stimulus,
              f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}", f"csv S_V 0 {VALID_LOAD:g}",
              f".tran 5p {stop:g} 0 10p", ".control", "run"]
@@ -24,12 +30,17 @@ def deck(cell, head, vdd):
         data = "S_F" if cycle.a and cycle.b else "S_T"
         lines.append(f"meas tran data{k} when v({data})={half} rise=1 from={begin:g}")
         lines.append(f"meas tran valid{k} when v(S_V)={half} rise=1 from={begin:g}")
-    # A_T's charge on a rise in precharge, and on one in evaluation in the extra cycle
-    start = next(t for cycle, t in zip(runs, starts(runs)) if cycle.a)
-    lines.append(f"meas tran charge integ i(vA_T) from={start + Cycle.DATA - 50e-12:g} "
-                 f"to={start + Cycle.VALID - 50e-12:g}")
-    start = starts(runs + [pin_cycle])[-1] + pin_cycle.data_rise
-    lines.append(f"meas tran charge integ i(vA_T) from={start - 50e-12:g} to={start + 0.3e-9:g}")
+
+    # charge of each data input, first on its rise in precharge, then in evaluation
+    for pin in DATA_PINS:
+        start = next(t for cycle, t in zip(runs, starts(runs)) if cycle.rails()[pin])
+        lines.append(f"meas tran charge integ i(v{pin}) from={start + Cycle.DATA - 50e-12:g} "
+                     f"to={start + Cycle.VALID - 50e-12:g}")
+    for cycle, start in zip(late, starts(runs + late)[len(runs):]):
+        for pin, level in cycle.rails().items():
+            if level:
+                rise = start + cycle.data_rise + (cycle.b_later if pin[0] == "B" else 0.0)
+                lines.append(f"meas tran charge integ i(v{pin}) from={rise - 50e-12:g} to={rise + WINDOW:g}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(runs)
 
@@ -47,8 +58,8 @@ def margins(figures, count):
 
 
 def load_slack(found, vdd):
-    """fF by which the data load exceeds four A_T input capacitances and the wire."""
-    if len(found.get("charge", [])) < 2:
+    """fF by which the data load exceeds four of the largest data input capacitance and the wire."""
+    if len(found.get("charge", [])) < 2 * len(DATA_PINS):
         raise spice.SpiceError("measurement charge is missing")
     pin = max(abs(charge) for charge in found["charge"]) / vdd
     return pin * 1e15, (DATA_LOAD - 4 * pin - WIRE) * 1e15
@@ -59,7 +70,7 @@ def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1"):
     found = spice.run(text, folder, "vmargin")
     figure = CELLS[cell].removesuffix("_ps")
     pin, slack = load_slack(found, vdd)
-    return {CELLS[cell]: margins(found, count), f"{figure}_cin_a_t_ff": [pin],
+    return {CELLS[cell]: margins(found, count), f"{figure}_cin_data_ff": [pin],
             f"{figure}_load_slack_ff": [slack]}
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 SLEWS = [0.01, 0.03, 0.08, 0.2, 0.5]                       # ns, 20 % to 80 %
 STATIC_LOADS = [0.0005, 0.002, 0.006, 0.015, 0.04]         # pF
 # S_T and S_F: the largest is their max_capacitance, held by the vmargin bench
-TRIPLE_LOADS = [0.001, 0.004, 0.01, 0.02, 0.032]           # pF
+TRIPLE_LOADS = [0.001, 0.004, 0.01, 0.02, 0.054]           # pF
 
 
 @dataclass
@@ -74,7 +74,7 @@ def bsttl_nand2():
     return Cell("JU_BSTTL_NAND2_X1", ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V"], outputs,
                 {pin: TRIPLE_LOADS for pin in outputs}, events,
                 data_pins=("A_T", "A_F", "B_T", "B_F"), leakage=leakage,
-                precharge="!(A_V & B_V)", settle=6e-9, setup=2.5e-9)
+                precharge="!(A_V & B_V)", settle=1.5e-9, setup=0.7e-9)
 
 
 def tap():

@@ -55,10 +55,10 @@ class Draw:
             else:
                 self.rect(layer, x - along, y - across, x + along, y + across)
 
-    def bus(self, y, x1, x2):
+    def bus(self, y, x1, x2, width=BUS):
         """Metal1 level from x1 to x2, the ends covering a via or contact with endcap."""
         reach = VIA / 2 + M1_ENDCAP
-        self.rect("Metal1", min(x1, x2) - reach, y - BUS / 2, max(x1, x2) + reach, y + BUS / 2)
+        self.rect("Metal1", min(x1, x2) - reach, y - width / 2, max(x1, x2) + reach, y + width / 2)
 
     def m2_line(self, x, y1, y2):
         """Vertical Metal2 between two via or bus centres; the vias bring the endcaps."""

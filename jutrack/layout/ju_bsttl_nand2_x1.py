@@ -1,273 +1,334 @@
-from dataclasses import dataclass
+import json
+from types import SimpleNamespace
 
 from jutrack import template as tp
 from jutrack.layout.common import new_cell
-from jutrack.layout.draw import LEVELS, UNDER_HIGH, UNDER_LOW, Draw, M2_WIDTH, on_track
+from jutrack.layout.draw import Draw, M2_WIDTH, on_track
 from jutrack.pcells.chain import END
 from jutrack.pcells.devices import ENDCAP
 from jutrack.pcells.latch import latch_chains
 from jutrack.pcells.precharge import precharge_chain
 from jutrack.pcells.stack import stack_chain
-from jutrack.pcells.validation import validation_chains
+from jutrack.pcells.validation import GAP, evaluate_chains, output_chains
 
 NAME = "JU_BSTTL_NAND2_X1"
 
 # SIZES, as in cells/JU_BSTTL_NAND2_X1.spice
-STACK = {"w": 0.60, "l": 0.13, "n1_pairs": 3, "n2_pairs": 3, "footer_w": 1.20, "footer_l": 0.13}
-PRECHARGE = {"w": 0.55, "l": 0.13}
-LATCH = {"wn": 1.50, "wp": 2.25, "fingers": 3, "keeper_wn": 0.30, "keeper_wp": 0.30, "keeper_l": 1.00}
-EVALUATE = {"wn": 0.74, "wp": 0.56, "inverter_wn": 0.74, "inverter_wp": 2.24,
-            "inverter_fingers": 4, "l": 0.13, "inverter_l": 0.13}
-OUTPUT = {"wn": 0.30, "wp": 0.30, "inverter_wn": 0.30, "inverter_wp": 0.60,
-          "inverter_fingers": 2, "l": 1.60, "inverter_l": 0.13}
+STACK = {"w": 1.00, "l": 0.13, "n1_pairs": 3, "n2_pairs": 3, "footer_w": 6.00, "footer_l": 0.13,
+         "footer_fingers": 6}
+PRECHARGE = {"w": 1.90, "l": 0.13, "fingers": 2}
+LATCH = {"wn": 1.00, "wp": 1.90, "fingers": 2, "fingers_p": 2, "keeper_wn": 0.0, "keeper_wp": 0.30,
+         "keeper_l": 0.50}
+EVALUATE = {"nand_wn": 1.70, "nand_wp": 0.95, "inverter_wn": 1.70, "inverter_wp": 3.80,
+            "inverter_fingers": 4}
+OUTPUT = {"nand_wn": 0.40, "nand_wp": 0.95, "slow_wn": 1.00, "slow_wp": 0.95, "slow_l": 0.36,
+          "load_w": 1.00, "load_l": 0.50, "inverter_wn": 1.00, "inverter_wp": 1.60,
+          "out_wn": 1.00, "out_wp": 1.60}
 
 # STACK ORDER, gates and contact columns left to right
-STACK_GATES = ["B_T", "A_T", "A_T", "A_F", "B_F", "B_T", "V", "V",
-               "A_T", "B_F", "A_F", "B_T", "B_F", "A_F"]
-STACK_NODES = ["n1", "x1", "n0", "x2", "n1", "x3", "n0", "VSS", "n0",
+STACK_GATES = ["B_T", "A_T", "A_T", "A_F", "B_F", "B_T"] + ["V"] * 6 + \
+              ["A_T", "B_F", "A_F", "B_T", "B_F", "A_F"]
+STACK_NODES = ["n1", "x1", "n0", "x2", "n1", "x3", "n0", "VSS", "n0", "VSS", "n0", "VSS", "n0",
                "x4", "n2", "x5", "n0", "x6", "n2"]
 
-# METAL1 LEVELS: V and the validity inputs pass over latch F, which uses 1 and 3
-LEVEL = {"V": 0, "A_T": 1, "A_F": 2, "B_T": 3, "B_V": 4, "A_V": 5, "B_F": 6}
-NODE_LEVEL = 1           # latch node to its forward gates; NAND2 output to its inverter
-OUTPUT_LEVEL = 3         # latch output to its keeper gate
-INPUT_PINS = ["A_V", "A_F", "A_T", "B_T", "B_F", "B_V"]
+# METAL1 LEVELS between the nmos and pmos rows, the first M1.b above a 1 um nmos column
+LEVELS = [1.765 + 0.39 * k for k in range(5)]
+KEEPER_PAD = 3.95                  # keeper gate contact, under the keeper's Activ
+LEVEL = {"A_T": 0, "A_F": 1, "B_T": 2, "B_F": 3, "V": 4, "B_V": 2, "A_V": 3}
+PINS = ["A_V", "A_F", "A_T", "B_V", "B_T", "B_F"]
 
-GAP = tp.RULES["Act.b"] + END      # contact column to contact column of two strips
+# METAL2 BUSES over the stack strip
+N0_BUS = 0.70
+NODE_BUS = 1.18                    # n1 left of the centre, n2 right of it
+GATE_STRAP = 1.27                  # poly joining the latch nmos gates, above their Activ
+TOP_STRAP = 4.30                   # Metal2 joining pmos drains of one net
 MARGIN = 0.20                      # Activ from the cell side
-ABOVE_VIA = 0.80                   # via height on nmos drains clear of the node buses
-PIN_CLEAR = M2_WIDTH + tp.RULES["M2.b"]
 VIA_REACH = tp.RULES["V1.a"] / 2 + tp.RULES["M2.c1"]
-
-
-@dataclass
-class Columns:
-    """Contact and gate columns of an nmos and a pmos chain, mirrored about axis if given."""
-    n: object
-    p: object
-    axis: float = None
-
-    def _x(self, values):
-        return [self.axis - v for v in values] if self.axis is not None else list(values)
-
-    @property
-    def nc(self):
-        return self._x(self.n.contacts)
-
-    @property
-    def pc(self):
-        return self._x(self.p.contacts)
-
-    @property
-    def ng(self):
-        return self._x([g for g, _ in self.n.gates])
-
-    @property
-    def pg(self):
-        return self._x([g for g, _ in self.p.gates])
+PIN_CLEAR = M2_WIDTH + tp.RULES["M2.b"]
+LINE = tp.RULES["M1.a"]            # long level buses, narrow to cut their coupling
+GROW = 0.47                        # Metal1 of a short drain column with a via, 0.21 wide, for M1.d
 
 
 def build(layout):
-    # FLOORPLAN, left to right: output branch, evaluation branch (mirrored), latch F,
-    # stack with the precharge pair over its footer, latch T (mirrored). Outputs sit on tracks.
-    out_n, out_p = validation_chains(**OUTPUT)
-    overhang = out_n.contacts[0] - min(out_n.contacts[0], out_p.contacts[0])
-    x_out = on_track(MARGIN + END / 2 + overhang) - out_n.contacts[0]
-    output = Columns(*validation_chains(x=x_out, **OUTPUT))
+    # OUTPUT AND EVALUATION BRANCHES, left
+    first = on_track(MARGIN + END / 2)
+    out_n, out_p = output_chains(OUTPUT, first)
+    # the S_V riser is the output inverter's drain column, which must lie on a track
+    shift = on_track(out_n[-1].contacts[1]) - out_n[-1].contacts[1]
+    out_n, out_p = output_chains(OUTPUT, first + shift)
+    x_output = first + shift
+    right = max(c.contacts[-1] for c in out_n + out_p)
+    x_evaluate = right + GAP
+    ev_n, ev_p = evaluate_chains(EVALUATE, x_evaluate)
 
-    ev_n, ev_p = validation_chains(**EVALUATE)
-    right_of_output = max(output.nc[-1], output.pc[-1]) + GAP
-    # mirrored, so its leftmost pmos column is the last one of the unmirrored chain
-    ev_axis = right_of_output + max(ev_n.contacts[-1], ev_p.contacts[-1])
-    evaluate = Columns(ev_n, ev_p, ev_axis)
+    # PINS over the V inverter's pmos, clear of its output riser; V leaves on the next track
+    pin_x = [on_track(ev_n[0].contacts[3] + PIN_CLEAR) + k * tp.M2_TRACK_PITCH
+             for k in range(len(PINS))]
+    pins = dict(zip(PINS, pin_x))
+    v_out = pin_x[-1] + tp.M2_TRACK_PITCH
 
+    # LATCH F, then the stack; the footer's centre column on the half-track grid so that
+    # latch T, the mirror image of latch F, has its output on a track
     latch_n, latch_p = latch_chains(**LATCH)
-    left_of_latch = max(evaluate.nc[0], evaluate.pc[0]) + GAP
-    driven = on_track(left_of_latch + latch_n.contacts[1] - latch_n.contacts[0])
-    x_latch = driven - latch_n.contacts[1]
-    latch_f = Columns(*latch_chains(x=x_latch, **LATCH))
-
-    # The footer's centre column sits on the half-track grid, so latch T, the mirror
-    # image of latch F about it, has its output on a track too.
-    x_stack = latch_f.nc[-1] + GAP - END / 2
-    centre = stack_chain(x=x_stack, **STACK).contacts[7]
+    # one free track between V's riser and S_F keeps their coupling small
+    s_f = on_track(v_out + PIN_CLEAR + tp.M2_TRACK_PITCH + latch_n.contacts[1] - latch_n.contacts[0])
+    x_latch = s_f - latch_n.contacts[1]
+    lf_n, lf_p = latch_chains(x=x_latch, **LATCH)
+    x_stack = lf_n.contacts[-1] + GAP - END / 2
+    centre = stack_chain(x=x_stack, **STACK).contacts[9]
     half = tp.M2_TRACK_PITCH / 2
     x_stack += -(-tp.dbu(centre) // tp.dbu(half)) * half - centre
     stack = stack_chain(x=x_stack, **STACK)
     c = stack.contacts
+    axis = c[9]
     gates = [g for g, _ in stack.gates]
-    precharge = precharge_chain(x=c[6] - END / 2, **PRECHARGE)
+    precharge = precharge_chain(x=c[7] - END / 2, **PRECHARGE)
 
-    t_axis = 2 * c[7] - x_latch
-    latch_t = Columns(latch_n, latch_p, t_axis)
-    far_right = 2 * c[7] - latch_f.nc[0]
+    def mirror(x):
+        return 2 * axis - x
 
-    # input pins over the n1 half, between the latch F riser and the n1 riser at c[6]
-    first_pin = on_track(latch_f.nc[-1] + PIN_CLEAR)
-    pin_x = [first_pin + k * tp.M2_TRACK_PITCH for k in range(len(INPUT_PINS))]
-    if pin_x[-1] > c[6] - PIN_CLEAR:
-        raise RuntimeError(f"{NAME}: the input pins do not fit over the n1 half")
-
-    sites = -(-tp.dbu(latch_t.nc[0] + END / 2 + MARGIN) // tp.dbu(tp.SITE_WIDTH))
+    far_right = mirror(x_latch) + END / 2
+    sites = -(-tp.dbu(far_right + MARGIN) // tp.dbu(tp.SITE_WIDTH))
     top = new_cell(layout, NAME, sites)
     d = Draw(top)
 
     # DEVICES
-    d.instance("validation", OUTPUT, x_out)
-    d.instance("validation", EVALUATE, ev_axis, mirror=True)
+    d.instance("validation", {"branch": "output", "sizes": json.dumps(OUTPUT)}, x_output)
+    d.instance("validation", {"branch": "evaluate", "sizes": json.dumps(EVALUATE)}, x_evaluate)
     d.instance("latch", LATCH, x_latch)
     d.instance("stack", STACK, x_stack)
     d.instance("precharge", PRECHARGE, precharge.x)
-    d.instance("latch", LATCH, t_axis, mirror=True)
+    d.instance("latch", LATCH, 2 * axis - x_latch, mirror=True)
 
-    n_bottom = tp.NMOS_BOTTOM
-    stack_top = n_bottom + STACK["w"]
+    levels = {net: LEVELS[k] for net, k in LEVEL.items()}
+
+    # OUTPUT BRANCH
+    nand_n, middle, inv_n = out_n
+    upper, lower = out_p
+    supply(d, nand_n, [2], upper, [0, 2])
+    supply(d, middle, [1, 2], lower, [0, 2, 4])
+    supply(d, inv_n, [0], lower, [])
+    validity_pads(d, nand_n, levels)
+    d.island(nand_n.contacts[1], tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + OUTPUT["nand_wn"])
+    middle_top = middle.devices[0].top
+    upper_bottom = upper.devices[0].y - ENDCAP
+    lower_bottom = lower.devices[0].y - ENDCAP
+
+    # SB: NAND2 drains to the slow inverter's gates, on level 4
+    sb_low = column_riser(d, nand_n.contacts[0], low_via(nand_n), LEVELS[4], nand_n)
+    column_riser(d, upper.contacts[1], high_via(upper), LEVELS[4], upper)
+    slow_n, slow_p = middle.gates[0][0], upper.gates[2][0]
+    d.gate_pad(slow_n, 0.13, LEVELS[4], middle_top)
+    d.gate_pad(slow_p, OUTPUT["slow_l"], LEVELS[4], upper_bottom)
+    d.bus(LEVELS[4], sb_low, max(slow_n, slow_p))
+
+    # sc0: slow inverter drains to the load and the inverter's gates, on level 1
+    sc0 = middle.contacts[0]
+    joined_drains(d, sc0, middle, [upper.contacts[3]], upper)
+    d.via(sc0, LEVELS[1], m1="x")
+    load_gate, inverter_gate = middle.gates[1][0], middle.gates[2][0]
+    d.gate_pad(load_gate, OUTPUT["load_l"], LEVELS[1], middle_top)
+    d.gate_pad(inverter_gate, 0.13, LEVELS[1], LEVELS[1])
+    d.gate_pad(lower.gates[1][0], 0.13, LEVELS[1], lower_bottom)
+    d.bus(LEVELS[1], sc0, lower.gates[1][0])
+
+    # sc1: inverter drains to the output inverter's gates, on level 0
+    sc1 = middle.contacts[3]
+    joined_drains(d, sc1, middle, [lower.contacts[1]], lower)
+    d.via(sc1, LEVELS[0], m1="x")
+    d.gate_pad(lower.gates[2][0], 0.13, LEVELS[0], LEVELS[0])
+    d.gate_pad(lower.gates[3][0], 0.13, LEVELS[0], lower_bottom)
+    d.bus(LEVELS[0], sc1, lower.gates[3][0])
+
+    # S_V: output inverter drains, the nmos column is the pin
+    s_v = inv_n.contacts[1]
+    low, high = joined_drains(d, s_v, inv_n, [lower.contacts[3]], lower)
+    d.pin("S_V", s_v, low - VIA_REACH, high + VIA_REACH)
+
+    # EVALUATION BRANCH
+    en, ep = ev_n[0], ev_p[0]
+    supply(d, en, [2], ep, [0, 2, 4, 6])
+    validity_pads(d, en, levels)
+    vb_low = column_riser(d, en.contacts[0], low_via(en), LEVELS[4], en)
+    column_riser(d, ep.contacts[1], high_via(ep), LEVELS[4], ep)
+    inverter_gates = [g for g, _ in ep.gates[2:]]
+    for g, dev in ep.gates[3:]:
+        d.gate_pad(g, dev.l, LEVELS[4], dev.y - ENDCAP)
+    d.gate_pad(ep.gates[2][0], 0.13, LEVELS[4], LEVELS[4])
+    d.bus(LEVELS[4], vb_low, max(inverter_gates))
+
+    # V: inverter drains, out on level 4 right of the gate pads
+    v_cols = [ep.contacts[3], ep.contacts[5]]
+    joined_drains(d, en.contacts[3], en, v_cols, ep)
+    d.m2_bus(TOP_STRAP, v_cols[-1], v_out)
+    d.via(v_out, LEVELS[4], m1="x")
+    d.m2_line(v_out, LEVELS[4], TOP_STRAP)
+
+    # VALIDITY BUSES to their pins
+    a_v = [nand_n.gates[0][0], en.gates[0][0]]
+    b_v = [nand_n.gates[1][0], en.gates[1][0]]
+    for net, xs in (("A_V", a_v), ("B_V", b_v)):
+        input_pin(d, net, pins[net], levels[net])
+        d.bus(levels[net], min(xs), pins[net], width=LINE)
 
     # LATCHES
-    latch_side(d, latch_f, "S_F")
-    latch_side(d, latch_t, "S_T")
+    latch_side(d, lf_n, lf_p, "S_F")
+    latch_side(d, mirrored(lf_n, mirror), mirrored(lf_p, mirror), "S_T")
 
     # STACK SUPPLY AND NODES
-    d.stub(c[7], 0, n_bottom + 0.1)
-    d.stub(precharge.contacts[1], tp.PMOS_TOP - 0.1, tp.SITE_HEIGHT)
+    n_top = tp.NMOS_BOTTOM + STACK["w"]
     for k, node in enumerate(STACK_NODES):
         if node == "n0":
-            d.via(c[k], UNDER_LOW, m1="y", m2="x")
+            d.via(c[k], N0_BUS, m1="y", m2="x")
         elif node in ("n1", "n2"):
-            d.via(c[k], UNDER_HIGH, m1="x", m2="x")
-        elif node.startswith("x"):
-            d.island(c[k], n_bottom, stack_top)
+            d.via(c[k], NODE_BUS, m1="y", m2="x")
+        elif node == "VSS":
+            d.stub(c[k], 0, tp.NMOS_BOTTOM + 0.1)
     n0 = [c[k] for k, node in enumerate(STACK_NODES) if node == "n0"]
-    d.m2_bus(UNDER_LOW, n0[0], n0[-1])
-    d.m2_bus(UNDER_HIGH, latch_f.nc[-1], c[6])
-    d.m2_bus(UNDER_HIGH, c[8], latch_t.nc[-1])
+    d.m2_bus(N0_BUS, n0[0], n0[-1])
+    d.m2_bus(NODE_BUS, lf_n.contacts[-1], c[8])
+    d.m2_bus(NODE_BUS, c[10], mirror(lf_n.contacts[-1]))
 
-    # precharge drains down to the node buses
-    drain_y = tp.PMOS_TOP - PRECHARGE["w"] / 2
-    for x in (c[6], c[8]):
+    # precharge: VDD columns to the rail, drains down to the node buses
+    pc = precharge.contacts
+    for x in pc[0::2]:
+        d.stub(x, tp.PMOS_TOP - 0.1, tp.SITE_HEIGHT)
+    drain_y = high_via(precharge)
+    for x in (pc[1], pc[3]):
         d.via(x, drain_y)
-        d.m2_line(x, UNDER_HIGH - M2_WIDTH / 2, drain_y)
+        d.m2_line(x, NODE_BUS, drain_y)
 
-    # STACK GATES, the footer columns running on into the precharge pair
+    # STACK GATES, the four middle footer columns running on into the precharge pair
     for x, net in zip(gates, STACK_GATES):
-        d.gate_pad(x, STACK["l"], LEVELS[LEVEL[net]], stack_top)
-    for x in gates[6:8]:
-        d.rect("GatPoly", x - STACK["l"] / 2, stack_top, x + STACK["l"] / 2,
+        d.gate_pad(x, STACK["l"], levels[net], n_top)
+    for x in gates[7:11]:
+        d.rect("GatPoly", x - STACK["l"] / 2, n_top, x + STACK["l"] / 2,
                precharge.devices[0].y - ENDCAP)
 
-    # VALIDATION BRANCHES
-    v_x = branch(d, evaluate, EVALUATE, NODE_LEVEL)
-    sv_x = branch(d, output, OUTPUT, NODE_LEVEL + 1)
-
-    # V out on level 0; the bus runs on over the n2 half as far as over the n1 half
-    ev_top = n_bottom + EVALUATE["wn"]
-    d.stub(v_x, ev_top - 0.1, LEVELS[0])
-    # every pmos drain column of the inverter comes down to level 0
-    fingers = EVALUATE["inverter_fingers"]
-    for x in evaluate.pc[1:fingers:2]:
-        d.via(x, LEVELS[0], m1="x", m2="x")
-        d.m2_line(x, LEVELS[0], drain_via(d, x))
-    d.bus(LEVELS[0], min(evaluate.pc[1:fingers:2] + [v_x]), far_right)
-
-    # S_V out on its track, above the node buses
-    low = UNDER_HIGH + 0.46
-    d.stub(sv_x, n_bottom + OUTPUT["wn"] - 0.1, low + 0.145, width=0.21)
-    d.via(sv_x, low)
-    sv_top = drain_via(d, sv_x)
-    d.m2_line(sv_x, low, sv_top)
-    d.pin("S_V", sv_x, low - VIA_REACH, sv_top + VIA_REACH)
-
-    # INPUT BUSES AND PINS
-    columns = {net: [] for net in LEVEL}
+    # DATA AND V BUSES, across both latches alike
+    columns = {net: [] for net in ("A_T", "A_F", "B_T", "B_F", "V")}
     for x, net in zip(gates, STACK_GATES):
         columns[net].append(x)
-    for branch_columns in (evaluate, output):
-        columns["B_V"].append(branch_columns.ng[1])
-        columns["A_V"].append(branch_columns.ng[2])
-    for net, x in zip(INPUT_PINS, pin_x):
-        y = LEVELS[LEVEL[net]]
-        d.via(x, y, m1="x", m2="y")
-        d.rect("Metal2", x - M2_WIDTH / 2, y - 0.42, x + M2_WIDTH / 2, y + 0.42)
-        d.pin(net, x, y - 0.42, y + 0.42)
-        columns[net].append(x)
-    # the validity buses cross latch T as they cross latch F, to keep the latches alike
-    columns["A_V"].append(far_right)
-    columns["B_V"].append(far_right)
-    for net in ("A_T", "A_F", "B_T", "B_F", "A_V", "B_V"):
-        d.bus(LEVELS[LEVEL[net]], min(columns[net]), max(columns[net]))
+    for net in ("A_T", "A_F", "B_T", "B_F"):
+        input_pin(d, net, pins[net], levels[net])
+        d.bus(levels[net], pins[net], far_right - END / 2, width=LINE)
+    d.bus(levels["V"], v_out, far_right - END / 2, width=LINE)
     return top
 
 
-def drain_via(d, x):
-    """Via on a pmos drain, its Metal1 grown towards the rail to M1.d."""
-    top = tp.VDD_Y - tp.RAIL_WIDTH / 2 - tp.RULES["M1.b"]
-    bottom = top - 0.45
-    d.stub(x, bottom, top, width=0.21)
-    y = (top + bottom) / 2
+def mirrored(chain_, mirror):
+    """Column and gate positions of a chain mirrored about the stack axis."""
+    return SimpleNamespace(kind=chain_.kind, devices=chain_.devices,
+                           contacts=[mirror(x) for x in chain_.contacts],
+                           gates=[(mirror(g), dev) for g, dev in chain_.gates])
+
+
+def low_via(chain_):
+    """Via height on an nmos drain column, clear of the levels."""
+    return tp.NMOS_BOTTOM + min(d.finger for d in chain_.devices) / 2
+
+
+def high_via(chain_):
+    """Via height on a pmos drain column."""
+    return tp.PMOS_TOP - min(d.finger for d in chain_.devices) / 2
+
+
+def column_riser(d, x, y_column, y_level, chain_):
+    """Metal2 from a via on a drain column down or up to a via on a level; returns x."""
+    drain_via(d, x, y_column, chain_)
+    d.via(x, y_level, m1="x")
+    d.m2_line(x, y_column, y_level)
+    return x
+
+
+def drain_via(d, x, y, chain_):
+    """Via on a device column, its Metal1 grown to M1.d where the Activ is short."""
     d.via(x, y)
-    return y
+    height = min(dev.finger for dev in chain_.devices)
+    if height < GROW:
+        if chain_.kind == "nmos":
+            d.stub(x, tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + GROW, width=0.21)
+        else:
+            d.stub(x, tp.PMOS_TOP - GROW, tp.PMOS_TOP, width=0.21)
 
 
-def latch_side(d, cols, out):
-    """Straps, node and output wiring of one latch side."""
-    nc, ng = cols.nc, cols.ng
-    fingers = LATCH["fingers"]
-    rails = nc[0:fingers + 2:2] + [nc[fingers + 1]]
-    drains = nc[1:fingers + 1:2]
-    keeper = nc[-1]
-    for x in rails:
-        d.stub(x, 0, tp.NMOS_BOTTOM + 0.1)
-        d.stub(x, tp.PMOS_TOP - 0.1, tp.SITE_HEIGHT)
-
-    # output: drains joined on Metal2 and on the output level; the first is the pin
-    y_low, y_high = ABOVE_VIA, tp.PMOS_TOP - LATCH["wp"] / fingers + 0.15
-    y_out = LEVELS[OUTPUT_LEVEL]
-    for k, x in enumerate(drains):
-        d.via(x, y_low)
-        d.via(x, y_high)
-        d.m2_line(x, y_low, y_high)
-        d.via(x, y_out, m1="x")
-        if k == 0:
-            d.pin(out, x, y_low - VIA_REACH, y_high + VIA_REACH)
-    d.gate_pad(ng[-1], LATCH["keeper_l"], y_out, y_out)
-    d.bus(y_out, min(drains + [ng[-1]]), max(drains + [ng[-1]]))
-
-    # node: keeper drains on the Metal2 riser, forward gates on the node level
-    y_node = LEVELS[NODE_LEVEL]
-    d.via(keeper, UNDER_HIGH, m1="x", m2="x")
-    d.stub(keeper, tp.NMOS_BOTTOM, UNDER_HIGH)
-    keeper_y = drain_via(d, keeper)
-    d.m2_line(keeper, UNDER_HIGH, keeper_y)
-    d.via(keeper, y_node, m1="x")
-    for x in ng[:fingers]:
-        d.gate_pad(x, 0.13, y_node, y_node)
-    d.bus(y_node, min(ng[:fingers] + [keeper]), max(ng[:fingers] + [keeper]))
+def joined_drains(d, x, nmos, pmos_columns, pmos):
+    """nmos drain at x to pmos drains: a riser at x and a Metal2 strap along the top."""
+    low, high = low_via(nmos), high_via(pmos)
+    drain_via(d, x, low, nmos)
+    for column in pmos_columns:
+        drain_via(d, column, high, pmos)
+    if abs(pmos_columns[0] - x) > 1e-6:
+        raise RuntimeError(f"{NAME}: drain riser at {x:.3f} does not meet a pmos drain")
+    d.m2_line(x, low, high)
+    if len(pmos_columns) > 1:
+        d.m2_line(pmos_columns[-1], high, TOP_STRAP)
+        d.m2_line(x, high, TOP_STRAP)
+        d.m2_bus(TOP_STRAP, x, pmos_columns[-1])
+    return low, high
 
 
-def branch(d, cols, size, level):
-    """NAND2 output to the inverter gates, A_V and B_V pads and rails of one branch.
+def supply(d, nmos, n_columns, pmos, p_columns):
+    for k in n_columns:
+        d.stub(nmos.contacts[k], 0, tp.NMOS_BOTTOM + 0.1)
+    for k in p_columns:
+        d.stub(pmos.contacts[k], tp.PMOS_TOP - 0.1, tp.SITE_HEIGHT)
 
-    Returns the output column.
+
+def validity_pads(d, nmos, levels):
+    """A_V and B_V pads on the first two gates of a NAND2 whose poly runs on to its pmos."""
+    top = nmos.devices[0].top
+    d.gate_pad(nmos.gates[0][0], 0.13, levels["A_V"], top)
+    d.gate_pad(nmos.gates[1][0], 0.13, levels["B_V"], top)
+
+
+def input_pin(d, net, x, y):
+    d.via(x, y, m1="x", m2="y")
+    d.rect("Metal2", x - M2_WIDTH / 2, y - 0.42, x + M2_WIDTH / 2, y + 0.42)
+    d.pin(net, x, y - 0.42, y + 0.42)
+
+
+def latch_side(d, n, p, out):
+    """Straps, node and output wiring of one latch side.
+
+    nmos columns [VSS, out, VSS], pmos [VDD, out, VDD] and the keeper [VDD, node].
     """
-    y = LEVELS[level]
-    nc, pc, ng, pg = cols.nc, cols.pc, cols.ng, cols.pg
-    fingers = size["inverter_fingers"]
-    n_out, p_out = nc[3], pc[-2]
-    d.stub(n_out, tp.NMOS_BOTTOM + size["wn"] - 0.1, y)
-    p_y = drain_via(d, p_out)
-    d.m2_line(p_out, y, p_y)
-    d.via(p_out, y, m1="x")
-    xs = [ng[0]]
-    for k in range(fingers - 1):
-        d.gate_pad(pg[k], size["inverter_l"], y, cols.p.devices[0].y - ENDCAP)
-        xs.append(pg[k])
-    d.gate_pad(ng[0], size["inverter_l"], y, y)
-    d.bus(y, min(xs + [n_out]), max(xs + [n_out]))
-
-    d.gate_pad(ng[1], size["l"], LEVELS[LEVEL["B_V"]], LEVELS[LEVEL["B_V"]])
-    d.gate_pad(ng[2], size["l"], LEVELS[LEVEL["A_V"]], LEVELS[LEVEL["A_V"]])
-    d.stub(nc[1], 0, tp.NMOS_BOTTOM + 0.1)
-    d.island(nc[2], tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + size["wn"])
-    for x in pc[fingers % 2::2]:
+    for x in (n.contacts[0], n.contacts[2]):
+        d.stub(x, 0, tp.NMOS_BOTTOM + 0.1)
+    for x in (p.contacts[0], p.contacts[2], p.contacts[3]):
         d.stub(x, tp.PMOS_TOP - 0.1, tp.SITE_HEIGHT)
-    return nc[0]
+
+    # output: nmos and pmos drains on one Metal2 riser, which is the pin
+    x_out = n.contacts[1]
+    low = tp.NMOS_BOTTOM + LATCH["wn"] / LATCH["fingers"] / 2
+    high = tp.PMOS_TOP - LATCH["wp"] / LATCH["fingers_p"] / 2
+    drain_via(d, x_out, low, n)
+    drain_via(d, x_out, high, p)
+    d.m2_line(x_out, low, high)
+    d.pin(out, x_out, low - VIA_REACH, high + VIA_REACH)
+
+    # node: the two forward gates joined in poly above the nmos, contacted over the
+    # outer VSS column and taken to the node bus
+    g0, g1 = n.gates[0][0], n.gates[1][0]
+    outer = n.contacts[2]
+    half = 0.15
+    d.rect("GatPoly", min(g0, g1, outer) - 0.065, GATE_STRAP - half,
+           max(g0, g1, outer) + 0.065, GATE_STRAP + half)
+    d.gate_pad(outer, 0.13, GATE_STRAP, GATE_STRAP)
+    d.via(outer, GATE_STRAP, m1="x", m2="x")
+    d.rect("Metal1", outer - 0.135, GATE_STRAP - 0.105, outer + 0.135, GATE_STRAP + 0.235)
+
+    # keeper: drain down to the node bus, gate to the output riser on Metal2
+    drain = p.contacts[4]
+    keeper_gate, keeper = p.gates[-1]
+    d.via(drain, high_via_keeper())
+    d.stub(drain, tp.PMOS_TOP - GROW, tp.PMOS_TOP, width=0.21)
+    d.m2_line(drain, NODE_BUS, high_via_keeper())
+    d.gate_pad(keeper_gate, keeper.l, KEEPER_PAD, keeper.y - ENDCAP)
+    d.via(keeper_gate, KEEPER_PAD, m1="x", m2="y")
+    d.rect("Metal1", keeper_gate - 0.115, KEEPER_PAD - 0.33, keeper_gate + 0.115, KEEPER_PAD + 0.105)
+    d.m2_bus(KEEPER_PAD, x_out, keeper_gate)
+
+
+def high_via_keeper():
+    return tp.PMOS_TOP - LATCH["keeper_wp"] / 2

@@ -1,39 +1,77 @@
+import json
+
 import pya
 
 from jutrack import template as tp
-from jutrack.pcells.chain import PITCH, chain
+from jutrack.pcells.chain import END, PITCH, chain
 from jutrack.pcells.devices import join_gates, place
 
+L = 0.13
+GAP = tp.RULES["Act.b"] + END      # contact column to contact column of two strips
 
-def validation_chains(wn, wp, inverter_wn, inverter_wp, inverter_fingers, l, inverter_l=None, x=0.0):
-    """NAND2 of A_V and B_V and its inverter, columns out, gate, rail, B_V, inner, A_V, nand out."""
-    inverter_l = inverter_l or l
-    nmos = chain("nmos", x, tp.NMOS_BOTTOM, [(inverter_wn, inverter_l, 1), (wn, l, 1), (wn, l, 1)])
-    shift = (inverter_fingers - 1) * (PITCH + inverter_l)
-    pmos = chain("pmos", x - shift, tp.PMOS_TOP,
-                 [(inverter_wp, inverter_l, inverter_fingers), (wp, l, 1), (wp, l, 1)])
-    return nmos, pmos
+
+def strip(kind, first_column, specs):
+    """Chain whose first contact column lies at first_column."""
+    edge = tp.NMOS_BOTTOM if kind == "nmos" else tp.PMOS_TOP
+    return chain(kind, first_column - END / 2, edge, specs)
+
+
+def after(chain_, specs, kind=None):
+    """Strip that starts one Act.b break right of chain_."""
+    return strip(kind or chain_.kind, chain_.contacts[-1] + GAP, specs)
+
+
+def output_chains(s, x=0.0):
+    """S_V branch: NAND2, a slow-rising inverter loaded by a gate capacitor, an inverter
+    and the output inverter. Returns (nmos chains, pmos chains), left to right.
+
+    nmos: nand [SB, vx2, VSS]; [sc0, VSS, VSS, sc1] for the slow inverter, the load and
+    the inverter; [VSS, S_V] for the output. pmos: [VDD, SB, VDD, sc0] for the nand and the
+    slow inverter; [VDD, sc1, VDD, S_V, VDD] for the inverter and the output. The sc0,
+    sc1 and S_V columns of both rows are aligned.
+    """
+    nand_n = strip("nmos", x, [(s["nand_wn"], L, 1), (s["nand_wn"], L, 1)])
+    upper = strip("pmos", x, [(s["nand_wp"], L, 1), (s["nand_wp"], L, 1),
+                              (s["slow_wp"], s["slow_l"], 1)])
+    sc0 = upper.contacts[-1]
+    if sc0 - nand_n.contacts[-1] < GAP:
+        raise ValueError("the slow inverter's nmos overlaps the nand")
+    middle = strip("nmos", sc0, [(s["slow_wn"], L, 1), (s["load_w"], s["load_l"], 1),
+                                 (s["inverter_wn"], L, 1)])
+    lower = strip("pmos", middle.contacts[2], [(s["inverter_wp"], L, 2), (s["out_wp"], L, 2)])
+    out_n = strip("nmos", middle.contacts[3] + GAP, [(s["out_wn"], L, 1)])
+    return [nand_n, middle, out_n], [upper, lower]
+
+
+def evaluate_chains(s, x=0.0):
+    """V branch: NAND2 and inverter sharing the VSS and VDD columns.
+
+    Columns: [VB, vx1, VSS, V] under [VDD, VB, VDD, V, VDD, V, VDD].
+    """
+    nmos = strip("nmos", x, [(s["nand_wn"], L, 1), (s["nand_wn"], L, 1), (s["inverter_wn"], L, 1)])
+    pmos = strip("pmos", x, [(s["nand_wp"], L, 1), (s["nand_wp"], L, 1),
+                             (s["inverter_wp"], L, s["inverter_fingers"])])
+    return [nmos], [pmos]
+
+
+BRANCHES = {"output": output_chains, "evaluate": evaluate_chains}
 
 
 class Validation(pya.PCellDeclarationHelper):
-    """One branch of the validation track: NAND2 on A_V and B_V followed by an inverter."""
+    """One branch of the validation track on A_V and B_V."""
 
     def __init__(self):
         super().__init__()
-        self.param("wn", self.TypeDouble, "NAND2 nmos width (um)", default=0.74)
-        self.param("wp", self.TypeDouble, "NAND2 pmos width (um)", default=0.56)
-        self.param("inverter_wn", self.TypeDouble, "Inverter nmos width (um)", default=0.74)
-        self.param("inverter_wp", self.TypeDouble, "Inverter pmos width, all fingers (um)", default=1.12)
-        self.param("inverter_fingers", self.TypeInt, "Inverter pmos fingers", default=2)
-        self.param("l", self.TypeDouble, "NAND2 length (um)", default=0.13)
-        self.param("inverter_l", self.TypeDouble, "Inverter length (um)", default=0.13)
+        self.param("branch", self.TypeString, "output or evaluate", default="evaluate")
+        self.param("sizes", self.TypeString, "Device sizes, JSON", default="{}")
 
     def display_text_impl(self):
-        return f"validation(l={self.l})"
+        return f"validation({self.branch})"
 
     def produce_impl(self):
-        nmos, pmos = validation_chains(self.wn, self.wp, self.inverter_wn, self.inverter_wp,
-                                       self.inverter_fingers, self.l, self.inverter_l)
-        place(self.cell, nmos)
-        place(self.cell, pmos)
-        join_gates(self.cell, nmos, pmos)
+        nmos, pmos = BRANCHES[self.branch](json.loads(self.sizes))
+        for strip_ in nmos + pmos:
+            place(self.cell, strip_)
+        for n in nmos:
+            for p in pmos:
+                join_gates(self.cell, n, p)

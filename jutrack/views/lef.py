@@ -135,16 +135,18 @@ def abstract(gds, name, schematic):
         shapes = [polygon for polygon in metal2.each() if polygon.inside(point)]
         if not shapes:
             raise LefError(f"{name}: label {net} is not on Metal2")
-        if not shapes[0].is_box():
-            raise LefError(f"{name}: pin {net} is not one Metal2 rectangle")
-        shape = shapes[0].bbox()
+        # A pin may carry a stub of its own net; the piece under the label is the one
+        # that must be a track-wide strip on a track.
+        parts = [part.bbox() for part in
+                 db.Region(shapes[0]).decompose_trapezoids_to_region(db.Polygon.TD_vtrapezoids).each()]
+        shape = next(part for part in parts if part.contains(point))
         centre = (shape.left + shape.right) / 2 * tp.DBU
         if not tp.on_m2_track(centre) or shape.width() != tp.dbu(tp.M2_PIN_WIDTH):
             raise LefError(f"{name}: pin {net} at x = {centre:.3f} is off the Metal2 tracks")
-        if shape.left < 0 or shape.right > frame.right:
+        if shapes[0].bbox().left < 0 or shapes[0].bbox().right > frame.right:
             raise LefError(f"{name}: pin {net} lies outside the cell")
-        pins[net] = ("Metal2", [shape])
-        taken.insert(shape)
+        pins[net] = ("Metal2", [shape] + [part for part in parts if part != shape])
+        taken.insert(shapes[0])
     for net in signal_labels:
         if net not in directions:
             raise LefError(f"{name}: label {net} is not a port of the schematic")
