@@ -10,10 +10,10 @@ ORFS's ``def2stream.py``, run where it lies in ``$FLOW_HOME``, merges the cells'
 ========================== ==================================================
 item                       value (``make block``)
 ========================== ==================================================
-die                        180.48 x 50.40 um, core 167.04 x 30.24 um, 6 rows
-utilisation                0.649 of the core by the cells' area
-instances                  386: 27 cells, 12 JU_TAP endcaps, 347 JU_TAP fill
-place and route            35 s wall
+die                        174.24 x 50.40 um, core 160.80 x 30.24 um, 6 rows
+utilisation                0.650 of the core by the cells' area
+instances                  371: 27 cells, 12 JU_TAP endcaps, 332 JU_TAP fill
+place and route            45 s wall
 routing                    no violation after detailed routing
 signoff routed check       KLayout DRC clean, LVS 954 devices match
 ========================== ==================================================

@@ -41,7 +41,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - The keeper was checked only at ss 125 C, while the stack-to-keeper and precharge-to-keeper ratios are lowest at the cold skewed corners.
      - Spec rows ``keeper_write`` and ``keeper_release`` at sf and fs, 1.08 V, -40 C and 125 C, with mismatch samples.
-     - The keeper bench (``jutrack.benches.keeper``) in signoff's spec check, 30 mismatch samples at each of the six corners of the locked rows (``.ci/run``). On the redrawn cell write is at most 94.4 ps and release at most 85.4 ps, both at ss.
+     - The keeper bench (``jutrack.benches.keeper``) in signoff's spec check, 30 mismatch samples at each of the six corners of the locked rows (``.ci/run``). On the redrawn cell write is at most 96.3 ps and release at most 87.9 ps, both at ss.
    * - R7
      - medium
      - A spacing 0.01 um under the rule in the lclayout technology file changes no gap on the routing grid, so the planted fault is not caught.
@@ -51,7 +51,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - vmargin had no load condition, no ff corner and no block check.
      - vmargin runs with S_T and S_F at the largest table load and S_V at the smallest, at every corner and over mismatch. Liberty's max_capacitance of S_T and S_F is that load. A post-route check reads the SPEF (see S1).
-     - The vmargin bench with S_T and S_F at 54 fF and S_V at 1 fF, and the own row ``vmargin_load_bsttl_nand2`` that holds 54 fF above four of the largest data input capacitance plus 10 fF. signoff runs it with 30 mismatch samples at each of the six corners. The Liberty files set max_capacitance of S_T and S_F to the same 54 fF. The ff corner and the post-route check are not built yet.
+     - The vmargin bench with S_T and S_F at 52 fF and S_V at 1 fF, and the own row ``vmargin_load_bsttl_nand2`` that holds 52 fF above four of the largest data input capacitance plus 10 fF. signoff runs it with 30 mismatch samples at each of the six corners. The Liberty files set max_capacitance of S_T and S_F to the same 52 fF. The ff corner and the post-route check are not built yet.
    * - R9
      - medium
      - A single NAND2 making V for both the footer and S_V delays evaluation as much as S_V.
@@ -71,7 +71,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - Guard strips placed off the rails use most of the extra height and make the BSTTL NAND2 28 to 34 sites wide.
      - The ptap1 and ntap1 strips lie under the rails, centred on the cell edges and shared with the next row.
-     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the redrawn BSTTL NAND2 is still 54 sites (130.64 um2, 7.2 times the WDDL pair), wider than the failing case, because of the stack, footer and load that the keeper and vmargin rows need (F3).
+     - signoff's drc and abutment on JU_TAP, JU_INV_X1 and JU_BSTTL_NAND2_X1 (``.ci/run``), and ``tests/test_template.py`` for the rule values behind the strips. The strips are under the rails, but the redrawn BSTTL NAND2 is 52 sites (125.80 um2, 6.9 times the WDDL pair), wider than the failing case, because of the stack, footer and load that the keeper and vmargin rows need (F3).
    * - R13
      - low
      - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.
@@ -91,12 +91,12 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - A chain of triple-track cells moves at the pace of S_V. The data path could meet its bound while the chain stays many times slower than the WDDL pair, because the S_V path was only a stretch row.
      - ``delay_validity_bsttl_nand2`` binds, at 3.6 times the pair, the data bound with 30 % for the margin that vmargin needs.
-     - ``jutrack.benches.delay`` in signoff's spec check at tt, with ``tests/test_delay.py`` (stub chains against RC hand values, the worst output picked in both orders, missing measurements and a garbled netlist). The data row is met at 2.774. The S_V row is missed at 3.616 and stands in ``signoff/pending``.
+     - ``jutrack.benches.delay`` in signoff's spec check at tt, with ``tests/test_delay.py`` (stub chains against RC hand values, the worst output picked in both orders, missing measurements and a garbled netlist). The data row is met at 2.764. The S_V row is missed at 3.616 and stands in ``signoff/pending``.
    * - T3
      - medium
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
      - The groups of the outputs that switch together carry equal shares of the event energy. An item that signoff fails for the split stands in ``signoff/pending`` with a ``tool:`` reason and holds the release. ``[models] differs`` is not used, because it would drop the energy comparison for every cell.
-     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass, but S_V's group from B_V (74.4 fJ at tt) fails against 105.8 to 152.4 fJ. It stands in ``signoff/pending`` with a ``tool:`` reason, after a probe configuration with S_V's validity groups doubled passed the item and broke the sum.
+     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass, but S_V's group from B_V (74.5 fJ at tt) fails against 105.8 to 152.4 fJ. It stands in ``signoff/pending`` with a ``tool:`` reason, after a probe configuration with S_V's validity groups doubled passed the item and broke the sum.
    * - T4
      - low
      - At the chain's slew and load the rise and fall delays of ``sg13g2_and2_1`` differ by less than 20 %, so a 15 % check on and2_1 cannot catch a swapped edge.
@@ -105,28 +105,28 @@ The first plan was given to three reviewers who had no part in it, as recorded i
    * - T1
      - high
      - ``vmargin_load_bsttl_nand2`` had 2.99 fF of room at fs_hot, so A_T's input capacitance could grow by only 0.75 fF. Three times the stack width needs a load that doubles what vmargin and the delay chain carry.
-     - Stack, footer, forward inverter and max_capacitance are sized as one set, and n2's own capacitance is cut first. The forward inverter went from 1.50/2.25 um to 1.00/1.90 um with a pmos keeper only, n2's wiring from 4.33 to 3.36 fF, and then the stack to 1.00 um and the footer to 6.00 um. The load row now takes the largest of the four data inputs (see F5), and max_capacitance rose from 32 to 54 fF with the forward pmos sized for it.
-     - signoff's spec check of the load row (2.09 fF of room at tt, 10.48 fF at the largest data input), vmargin at 54 fF (21.7 ps at worst, fs_cold sample 18) and both delay rows, in the run recorded in ``doc/cells/JU_BSTTL_NAND2_X1.rst``. ``tests/test_benches.py`` checks that the table's largest load is the vmargin load.
+     - Stack, footer, forward inverter and max_capacitance are sized as one set, and n2's own capacitance is cut first. The forward inverter went from 1.50/2.25 um to 1.00/1.90 um with a pmos keeper only, n2's wiring from 4.33 to 3.36 fF, and then the stack to 1.00 um and the footer to 6.00 um. The load row now takes the largest of the four data inputs (see F5), and max_capacitance rose from 32 to 52 fF with the forward pmos sized for it.
+     - signoff's spec check of the load row (1.34 fF of room at tt, 10.17 fF at the largest data input), vmargin at 52 fF (25.2 ps at worst, fs_cold sample 30) and both delay rows, in the run recorded in ``doc/cells/JU_BSTTL_NAND2_X1.rst``. ``tests/test_benches.py`` checks that the table's largest load is the vmargin load.
    * - T5
      - medium
      - Shorter n1 and n2 wiring raises the percentage mismatch of an equal or smaller absolute difference, so a percentage bound rewards long wiring.
      - The capacitance table reports the absolute difference in fF beside each node, and two own spec rows bound it at the first layout's 0.313 fF (n1, n2) and 0.030 fF (S_T, S_F).
-     - ``jutrack.benches.balance`` in signoff's spec check (``balance_n1_n2`` and ``balance_s_t_s_f``), with ``tests/test_balance.py`` (a hand case, both orders, a missing net and a garbled netlist). The redrawn cell gives 0.0057 fF and 0.0112 fF.
+     - ``jutrack.benches.balance`` in signoff's spec check (``balance_n1_n2`` and ``balance_s_t_s_f``), with ``tests/test_balance.py`` (a hand case, both orders, a missing net and a garbled netlist). The redrawn cell gives 0.0042 fF and 0.0283 fF.
    * - F1
      - high
      - vmargin rested on the capacitance of the slow node sc0, which the schematic did not set. Splitting the first output inverter's nmos into the two fingers that the floorplan needed lowered vmargin at fs_cold from 64.0 to 49.9 ps, and with every finger count of the floorplan 6 of 30 samples fell below 20 ps (8.3 ps at worst). Each fF on sc0 moved vmargin by about 34 ps.
      - sc0 carries a gate capacitor of its own (nmos 1.00/0.50 um with source and drain at VSS), the slow pmos is 0.95/0.36 um instead of 0.30/0.30 um, and the sizes were set on the extracted layout, not on a schematic with lumped wiring.
-     - signoff's vmargin row with 30 samples at six corners on the extracted cell: 21.7 ps at worst (fs_cold sample 18), met but with little room.
+     - signoff's vmargin row with 30 samples at six corners on the extracted cell: 25.2 ps at worst (fs_cold sample 30), met with 5.2 ps of room.
    * - F2
      - high
      - keeper_write at ss missed by one sample (101.4 ps, seed 29), and on n1, which the row does not measure, 5 of 30 samples exceeded 100 ps.
      - The footer went from 4.00 to 6.00 um (six fingers, because a wider finger would step the Activ next to a pair gate under Gat.d), and n1 and n2 carry the same wiring.
-     - signoff's keeper_write row: 94.4 ps at worst (ss sample 16). n1 is not measured by a row; its wiring equals n2's within 0.006 fF (``balance_n1_n2``), and its stack and latch are the mirror image of n2's.
+     - signoff's keeper_write row: 96.3 ps at worst (ss sample 14). n1 is not measured by a row; its wiring equals n2's within 0.006 fF (``balance_n1_n2``), and its stack and latch are the mirror image of n2's.
    * - F3
      - high
      - The validation track needs 11 to 15 gate columns, and the V inverter's pmos and the 2.0 um output inverter pmos do not fit the pmos band. The cell comes to 36 to 40 sites, 1.48 to 1.65 times the area goal.
-     - The width is now worked out from the drawn layout. The output branch shares its strips (four strips instead of eight), the input pins sit over the V inverter, and every pmos over a Metal1 level is at most 0.95 um tall. The drawn cell is still 54 sites, because the data inputs came to 10.5 fF and the 54 fF load that follows needs the wider forward pmos and a slower S_V branch.
-     - signoff's goal row, 130.64 um2 against 58.8 um2, in ``signoff/pending`` with the three attempts in ``doc/cells/JU_BSTTL_NAND2_X1.rst``.
+     - The width is now worked out from the drawn layout. The output branch shares its strips (four strips instead of eight), the input pins sit over the V inverter, and every pmos over a Metal1 level is at most 0.95 um tall. The drawn cell is 52 sites, because the data inputs came to 10.2 fF and the 52 fF load that follows needs the wider forward pmos and a slower S_V branch.
+     - signoff's goal row, 125.80 um2 against 58.8 um2, in ``signoff/pending`` with the three attempts in ``doc/cells/JU_BSTTL_NAND2_X1.rst``.
    * - F4
      - medium
      - ``delay_validity_bsttl_nand2`` had no margin, 3.59 against 3.6, and 0.25 fF of wire on each node of the S_V branch took it to 3.70.
@@ -135,5 +135,5 @@ The first plan was given to three reviewers who had no part in it, as recorded i
    * - F5
      - medium
      - 36 fF missed the max_capacitance rule in the data-arc state: C(A_T) was 6.51 fF at tt and C(B_T) 6.75 fF at fs_cold on the schematic.
-     - ``jutrack.benches.vmargin`` measures all four data inputs, each on a rise in precharge and on one in evaluation with the B rails 0.3 ns after the A rails, and the load row takes the largest. On the extracted cell that is 10.48 fF, mostly the coupling between the level buses, so max_capacitance is 54 fF. The level buses are drawn 0.16 um wide to cut that coupling.
-     - signoff's load row (2.09 fF of room), ``tests/test_benches.py`` (every data input measured in both states, the largest charge picked in both orders, a missing charge fails).
+     - ``jutrack.benches.vmargin`` measures all four data inputs, each on a rise in precharge and on one in evaluation with the B rails 0.3 ns after the A rails, and the load row takes the largest. On the extracted cell that is 10.17 fF, mostly the coupling between the level buses, so max_capacitance is 52 fF. The level buses are drawn 0.16 um wide to cut that coupling.
+     - signoff's load row (1.34 fF of room), ``tests/test_benches.py`` (every data input measured in both states, the largest charge picked in both orders, a missing charge fails).

@@ -54,8 +54,8 @@ footer nmos                    6.00      0.13     6       keeper_write at ss; al
                                                           next to a pair gate breaks Gat.d
 precharge pmos, each           1.90      0.13     2       keeper_release; 0.95 um fingers pass over
                                                           the five Metal1 levels
-forward inverter nmos          1.00      0.13     2       S_T and S_F fall into 54 fF
-forward inverter pmos          1.90      0.13     2       S_T and S_F rise into 54 fF ahead of S_V
+forward inverter nmos          1.00      0.13     2       S_T and S_F fall into 52 fF
+forward inverter pmos          1.90      0.13     2       S_T and S_F rise into 52 fF ahead of S_V
 keeper pmos                    0.30      0.50     1       weak against one pair and the footer
 evaluation NAND2 nmos          1.70      0.13     1       V edges, the tallest that the nmos band
                                                           allows
@@ -74,7 +74,7 @@ output inverter nmos, pmos     1.00, 1.60 0.13    1, 2
 Loads and thresholds
 --------------------
 
-The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 54 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). The own row ``vmargin_load_bsttl_nand2`` holds 54 fF above four of the largest of these plus 10 fF of wire. The largest is 10.48 fF at tt, and signoff's run gave 2.09 fF of room there. Most of it is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The smallest load of the S_V table is 1 fF.
+The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 52 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). The own row ``vmargin_load_bsttl_nand2`` holds 52 fF above four of the largest of these plus 10 fF of wire. The largest is 10.17 fF at tt, and signoff's run gave 1.34 fF of room there. Most of it is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The smallest load of the S_V table is 1 fF.
 
 The keeper bench takes the threshold of the forward inverter n2 to S_T on the cell itself, by a DC sweep on a forced n2 in evaluation with no n2 pair open, so every mismatch sample has its own threshold.
 
@@ -88,16 +88,16 @@ signoff runs both benches with 30 mismatch samples at each of the six corners, a
 ========== ============ ============ ============== ===========
 corner     vmargin      write        release        hold droop
 ========== ============ ============ ============== ===========
-tt         38.4 ps      59.1 ps      55.5 ps
-ss         57.3 ps      94.4 ps      85.4 ps        0.62 %
-sf_cold    44.6 ps      81.3 ps      62.7 ps
-sf_hot     71.1 ps      79.7 ps      63.8 ps        0.96 %
-fs_cold    21.7 ps      74.7 ps      72.1 ps
-fs_hot     47.5 ps      73.6 ps      74.1 ps        0.74 %
+tt         42.5 ps      60.1 ps      57.6 ps
+ss         63.5 ps      96.3 ps      87.9 ps        0.62 %
+sf_cold    48.6 ps      83.6 ps      65.0 ps
+sf_hot     76.7 ps      80.9 ps      66.5 ps        0.99 %
+fs_cold    25.2 ps      76.8 ps      74.8 ps
+fs_hot     53.2 ps      74.9 ps      77.1 ps        0.75 %
 bound      >= 20 ps     <= 100 ps    <= 100 ps      <= 10 %
 ========== ============ ============ ============== ===========
 
-Every row passes. vmargin has the least room, 1.7 ps at fs_cold sample 18.
+Every row passes. keeper_write has the least room, 3.7 ps at ss sample 14, and vmargin 5.2 ps at fs_cold sample 30.
 
 Delay against the WDDL pair
 ---------------------------
@@ -107,19 +107,19 @@ Delay against the WDDL pair
 ============================ ============ ============ ==========
 path                         rise         fall         mean
 ============================ ============ ============ ==========
-A_V to S_F                   185.6 ps     198.8 ps     192.2 ps
-A_V to S_T                   183.6 ps     195.5 ps     189.6 ps
+A_V to S_F                   184.9 ps     198.2 ps     191.6 ps
+A_V to S_T                   183.1 ps     195.0 ps     189.1 ps
 A_V to S_V                   343.7 ps     157.5 ps     250.6 ps
 ``sg13g2_and2_1`` A to X     69.1 ps      57.2 ps      63.1 ps
 ``sg13g2_or2_1`` A to X      58.6 ps      92.3 ps      75.5 ps
 ============================ ============ ============ ==========
 
-The WDDL pair's delay is the mean of the four kit delays, 69.3 ps. The data path is 2.774 times that (``delay_bsttl_nand2``, bound 2.78, met) and S_V 3.616 times (``delay_validity_bsttl_nand2``, bound 3.6, missed and in ``signoff/pending``). In the chain A_V rises with a 37 ps slew and falls with a 28 ps slew.
+The WDDL pair's delay is the mean of the four kit delays, 69.3 ps. The data path is 2.764 times that (``delay_bsttl_nand2``, bound 2.78, met) and S_V 3.616 times (``delay_validity_bsttl_nand2``, bound 3.6, missed and in ``signoff/pending``). In the chain A_V rises with a 37 ps slew and falls with a 28 ps slew.
 
 Attempts
 --------
 
-Each attempt was drawn, passed signoff's drc and lvs, and was extracted with ``signoff extract``. Attempts 2 and 3a were run through the project's benches (``jutrack.benches.keeper``, ``vmargin`` and ``delay``) from a scratch script, at the six corners without mismatch, and those runs are not kept in the project. Attempt 3 is the cell as committed, run by signoff with 30 samples at six corners.
+Each attempt was drawn, passed signoff's drc and lvs, and was extracted with ``signoff extract``. Attempts 2 and 3a were run through the project's benches (``jutrack.benches.keeper``, ``vmargin`` and ``delay``) from a scratch script, at the six corners without mismatch, and those runs are not kept in the project. Attempts 3, 4a and 4 were run by ``signoff run signoff/jutrack.toml`` with 30 samples at six corners, and attempt 4 is the cell as committed.
 
 ======== ========================================================= ======= ========= ========= ========= ======= ========
 attempt  change                                                    sites   write     release   vmargin   data    S_V
@@ -135,30 +135,33 @@ attempt  change                                                    sites   write
          inputs, forward pmos 1.90, one free track beside S_F
 3        forward nmos 1.00, V branch nmos 1.70, output NAND2 and   54      94.4 ps   85.4 ps   21.7 ps   2.774   3.616
          slow pmos 0.95 (slow L 0.36), load 54 fF
+4a       V's riser on B_V's track and latch F two tracks after     52      96.7 ps   87.7 ps   18.6 ps   2.764   3.579
+         the pins, load 52 fF, slow L 0.35
+4        slow L back to 0.36                                       52      96.3 ps   87.9 ps   25.2 ps   2.764   3.616
 ======== ========================================================= ======= ========= ========= ========= ======= ========
 
 Write, release and vmargin are the worst values over the corners (nominal devices for attempts 2 and 3a, 30 samples for attempts 0 and 3). data and S_V are the two delay ratios at tt.
 
-Attempt 2 measured the load only on A_T (9.67 fF), and 44 fF left no room for the 10.48 fF that A_F reached once every data input was measured. The wider forward pmos of attempt 3a bought back part of the vmargin that the heavier load took. In attempt 3 the slow pmos was set so that vmargin keeps its 30 samples above 20 ps at fs_cold. A faster S_V rise would meet the S_V delay row at that margin's expense, and a slower one the reverse: at tt each ps taken off the rise comes off vmargin at fs_cold almost one for one.
+Attempt 2 measured the load only on A_T (9.67 fF), and 44 fF left no room for the 10.48 fF that A_F reached once every data input was measured. The wider forward pmos of attempt 3a bought back part of the vmargin that the heavier load took. In attempt 3 the slow pmos was set so that vmargin keeps its 30 samples above 20 ps at fs_cold. Attempt 4a shows the trade: 10 nm less on the slow pmos met the S_V delay row (3.579) and lost vmargin at fs_cold sample 16 (18.6 ps), so attempt 4 went back to 0.36 um.
 
 Layout
 ------
 
-The cell is 25.92 um wide (54 sites) and its area is 130.64 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), 7.2 times the 18.14 um2 of the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1``. The specification's goal is 58.8 um2, and it stands in ``signoff/pending``.
+The cell is 24.96 um wide (52 sites) and its area is 125.80 um2 (signoff's ``JU_BSTTL_NAND2_X1.area_um2``), 6.9 times the 18.14 um2 of the WDDL pair ``sg13g2_and2_1`` and ``sg13g2_or2_1``. The specification's goal is 58.8 um2, and it stands in ``signoff/pending``.
 
-From left to right the cell holds the output branch, the evaluation branch with the input pins over its inverter, latch F, the stack with the precharge pair over its footer, and latch T. The stack is one strip of 19 contact columns, the n1 pairs left of the footer and the n2 pairs right of it, and is the mirror image of itself about the centre column. Latch T is the mirror image of latch F about the same column, and the keeper of each latch lies over the end of the stack. n0 runs on a Metal2 line over the stack, n1 and n2 on equal Metal2 lines from the precharge drains to their latch. The four data inputs and V run on five Metal1 levels between the nmos and pmos rows and cross both latches alike. Every pmos device over a level is at most 0.95 um tall.
+From left to right the cell holds the output branch, the evaluation branch with the input pins over its inverter (V comes down to its level on B_V's track, above that pin), one free track beside S_F, latch F, the stack with the precharge pair over its footer, and latch T. The stack is one strip of 19 contact columns, the n1 pairs left of the footer and the n2 pairs right of it, and is the mirror image of itself about the centre column. Latch T is the mirror image of latch F about the same column, and the keeper of each latch lies over the end of the stack. n0 runs on a Metal2 line over the stack, n1 and n2 on equal Metal2 lines from the precharge drains to their latch. The four data inputs and V run on five Metal1 levels between the nmos and pmos rows and cross both latches alike. Every pmos device over a level is at most 0.95 um tall.
 
-The stack and footer take 9.48 um of Activ, the validation track 9.06 um, and the input pins with V's riser a further 2.8 um in which no device lies. A narrower cell needs a narrower stack, which keeper_write does not allow at ss, or a second nmos row, for which the five levels leave no room over the stack.
+The stack and footer take 9.48 um of Activ, the validation track 9.06 um, and the input pins and the free track a further 1.8 um in which no device lies. A narrower cell needs a narrower stack, which keeper_write does not allow at ss, or a second nmos row, for which the five levels leave no room over the stack.
 
 Timing
 ------
 
-The Liberty files ``liberty/jutrack_tt_1p20V_25C.lib`` and ``liberty/jutrack_ss_1p08V_125C.lib`` hold the arcs under the protocol. Each deck holds a measured step 1.5 ns and an unmeasured one 0.7 ns, which covers the slowest arc (S_V rising in 0.85 ns at ss from a 0.5 ns slew into 54 fF). At tt, with an 80 ps input slew and 10 fF on the output, interpolated in the tables:
+The Liberty files ``liberty/jutrack_tt_1p20V_25C.lib`` and ``liberty/jutrack_ss_1p08V_125C.lib`` hold the arcs under the protocol. Each deck holds a measured step 1.5 ns and an unmeasured one 0.7 ns, which covers the slowest arc (S_V rising in 0.85 ns at ss from a 0.5 ns slew into 52 fF). At tt, with an 80 ps input slew and 10 fF on the output, interpolated in the tables:
 
 ====================== ======== ======== ==============================================
 arc                    rise     fall     beside
 ====================== ======== ======== ==============================================
-A_V to S_F             200 ps   233 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
+A_V to S_F             199 ps   232 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
 A_V to S_T             207 ps   235 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
 A_V to S_V             357 ps   179 ps
 A_T to S_F             126 ps
@@ -171,9 +174,9 @@ Input capacitance at tt (Liberty ``capacitance``):
 ====== ========= ====== =========
 pin    C (fF)    pin    C (fF)
 ====== ========= ====== =========
-A_T    9.25      B_T    10.58
-A_F    10.63     B_F    10.07
-A_V    10.30     B_V    9.02
+A_T    9.05      B_T    10.27
+A_F    10.31     B_F    9.81
+A_V    10.30     B_V    9.01
 ====== ========= ====== =========
 
 A_V fell from 20.9 fF on the first layout to 10.3 fF, because the validity buses no longer cross the stack and the output NAND2 is at minimum length.

@@ -7,7 +7,7 @@ from jutrack import spice
 
 PORTS = ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V", "S_T", "S_F", "S_V", "VDD", "VSS"]
 EDGE = 50e-12               # 0 to 100 % input ramp
-DATA_LOAD = 54e-15          # largest load of the S_T and S_F tables, their max_capacitance
+DATA_LOAD = 52e-15          # largest load of the S_T and S_F tables, their max_capacitance
 VALID_LOAD = 1e-15          # smallest load of the S_V table
 WIRE = 10e-15               # wire in the max_capacitance rule
 

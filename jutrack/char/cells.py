@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 SLEWS = [0.01, 0.03, 0.08, 0.2, 0.5]                       # ns, 20 % to 80 %
 STATIC_LOADS = [0.0005, 0.002, 0.006, 0.015, 0.04]         # pF
 # S_T and S_F: the largest is their max_capacitance, held by the vmargin bench
-TRIPLE_LOADS = [0.001, 0.004, 0.01, 0.02, 0.054]           # pF
+TRIPLE_LOADS = [0.001, 0.004, 0.01, 0.02, 0.052]           # pF
 
 
 @dataclass

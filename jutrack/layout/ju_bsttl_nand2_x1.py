@@ -61,18 +61,21 @@ def build(layout):
     x_evaluate = right + GAP
     ev_n, ev_p = evaluate_chains(EVALUATE, x_evaluate)
 
-    # PINS over the V inverter's pmos, clear of its output riser; V leaves on the next track
+    # PINS over the V inverter's pmos, clear of its output riser. V comes down to its level
+    # on B_V's track, above that pin, and three tracks from S_F.
     pin_x = [on_track(ev_n[0].contacts[3] + PIN_CLEAR) + k * tp.M2_TRACK_PITCH
              for k in range(len(PINS))]
     pins = dict(zip(PINS, pin_x))
-    v_out = pin_x[-1] + tp.M2_TRACK_PITCH
+    v_out = pins["B_V"]
 
-    # LATCH F, then the stack; the footer's centre column on the half-track grid so that
-    # latch T, the mirror image of latch F, has its output on a track
+    # LATCH F with one free track after the pins, which keeps S_F's coupling to B_F small,
+    # then the stack; the footer's centre column on the half-track grid so that latch T,
+    # the mirror image of latch F, has its output on a track
     latch_n, latch_p = latch_chains(**LATCH)
-    # one free track between V's riser and S_F keeps their coupling small
-    s_f = on_track(v_out + PIN_CLEAR + tp.M2_TRACK_PITCH + latch_n.contacts[1] - latch_n.contacts[0])
+    s_f = pin_x[-1] + 2 * tp.M2_TRACK_PITCH
     x_latch = s_f - latch_n.contacts[1]
+    if x_latch + END / 2 - max(ev_n[0].contacts[-1], ev_p[0].contacts[-1]) < GAP:
+        raise RuntimeError(f"{NAME}: latch F overlaps the evaluation branch")
     lf_n, lf_p = latch_chains(x=x_latch, **LATCH)
     x_stack = lf_n.contacts[-1] + GAP - END / 2
     centre = stack_chain(x=x_stack, **STACK).contacts[9]
