@@ -25,21 +25,20 @@ The redrawn JU_BSTTL_NAND2_X1 has no device of long L on its S_V path, so its de
 CI steps
 --------
 
-CPU minutes of each step, measured on the eight-core machine on the commit that moved the vmargin and keeper samples to all six corners, and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
+CPU minutes of each step on the eight-core machine, on the redrawn JU_BSTTL_NAND2_X1 (commit f07e650), and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
 
 =================================================== ============ =============
 step                                                CPU minutes  on two cores
 =================================================== ============ =============
-install (Debian packages, virtual environment)      0.5          0.5
-library: layouts, LEF, extraction, capacitance      36.4         18.2
+install (Debian packages, virtual environment)      0.3          0.3
+library: layouts, LEF, extraction, capacitance      15.9         8.0
 tables, characterisation at tt and ss
-cellwall place and route                            0.2          0.2
-pytest                                              1.3          0.7
-signoff spec check (vmargin and keeper, 30 samples  38.5         19.3
-at six corners; delay at tt)
-signoff, every other check and the two faults       7.8          3.9
+cellwall place and route                            0.9          0.9
+pytest                                              1.1          0.6
+signoff, every check with the spec samples and the  55.9         28.0
+two faults
 =================================================== ============ =============
 
-The library step is ``time make library`` (36.4 CPU minutes with the extractions), the spec line is ``/usr/bin/time signoff run signoff/jutrack.toml --only spec`` and the other signoff line is the whole run (46.3 CPU minutes) less the spec check. The spec check makes 180 vmargin and 180 keeper runs, about 6.3 CPU seconds each, and one delay run of 18 CPU seconds.
+The library line is ``time make library`` in a working copy (15 min 46 s user and 12 s system). The characterisation alone, timed in a separate run (see above), took 16.3 CPU minutes, so the two timings differ by about 0.5 CPU minutes from run to run. The signoff line is ``time signoff run signoff/jutrack.toml`` in the same working copy (54 min 57 s user, 54 s system, 8 min 4 s wall). The spec check in it makes 180 vmargin and 180 keeper runs and one delay run, and takes 401 s of the wall time. Place and route of the 24-gate cellwall network is single-threaded, 45 to 53 s.
 
-The whole ``.ci/run`` on a clean clone of the same commit, with an empty HOME, took 78 CPU minutes (``time .ci/run``: 12 min 35 s on eight cores, with the steps at install 14 s, library 289 s, place and route 8 s, pytest 70 s and signoff 371 s). A second clean run, on the commit that only amended the datasheet, took 84.8 CPU minutes (13 min 35 s, with signoff at 428 s). The step figures above come from separate runs in a working copy and add up to 85. On two cores the clean runs come to 39 to 42 minutes, which leaves at least 18 minutes. The studies are not built yet and come out of that margin, as do the next triple-track cells, each of which must come in at half the BSTTL NAND2's characterisation cost or less. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff), a shorter settle after the measured edge, and fewer slews for the data events.
+The whole ``.ci/run`` on a clean clone of commit f07e650, with an empty HOME, took 70.4 CPU minutes (``time .ci/run``: 11 min 43 s on eight cores, 69 min 10 s user and 1 min 11 s system, with the steps at install 15 s, library 156 s, place and route 53 s, pytest 62 s and signoff 413 s). On two cores that comes to about 36 minutes, which leaves about 24 minutes. The next triple-track cells each add about 16 CPU minutes of characterisation if they cost what this cell does, and the studies are not built yet; both come out of that margin. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff) and fewer slews for the data events.

@@ -96,7 +96,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
      - The groups of the outputs that switch together carry equal shares of the event energy. An item that signoff fails for the split stands in ``signoff/pending`` with a ``tool:`` reason and holds the release. ``[models] differs`` is not used, because it would drop the energy comparison for every cell.
-     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass, but S_V's group from B_V (74.5 fJ at tt) fails against 105.8 to 152.4 fJ. It stands in ``signoff/pending`` with a ``tool:`` reason, after a probe configuration with S_V's validity groups doubled passed the item and broke the sum.
+     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass, but S_V's group from B_V (74.5 fJ at tt) fails against 105.8 to 152.3 fJ. It stands in ``signoff/pending`` with a ``tool:`` reason, after a probe configuration with S_V's validity groups doubled passed the item and broke the sum.
    * - T4
      - low
      - At the chain's slew and load the rise and fall delays of ``sg13g2_and2_1`` differ by less than 20 %, so a 15 % check on and2_1 cannot catch a swapped edge.

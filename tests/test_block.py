@@ -40,8 +40,8 @@ def test_unknown_cell_stops_the_flow(tmp_path):
 
 
 def test_cell_left_unplaced_stops_the_flow(tmp_path):
-    """Three rows of 57 sites: the 54-site NAND2 fits no row between its endcaps."""
-    status, log = flow(tmp_path, NETLIST="tests/cases/cellwall_one_nand2.v", CORE_W="27.36", CORE_H="15.12")
+    """Three rows of 54 sites: the 52-site NAND2 fits no row between its endcaps."""
+    status, log = flow(tmp_path, NETLIST="tests/cases/cellwall_one_nand2.v", CORE_W="25.92", CORE_H="15.12")
     assert status != 0
     assert "flow: cells left unplaced" in log
 

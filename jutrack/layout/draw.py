@@ -15,12 +15,6 @@ M1_ENDCAP = R["V1.c1"]
 M2_ENDCAP = R["M2.c1"]
 M2_WIDTH = R["M2.a"]
 
-# horizontal Metal1 levels in the channel between the device rows
-LEVELS = [1.37 + 0.39 * k for k in range(7)]
-# Metal2 buses under the nmos strip
-UNDER_LOW = 0.55
-UNDER_HIGH = 0.96
-
 
 def on_track(x):
     """Nearest Metal2 track at or right of x."""

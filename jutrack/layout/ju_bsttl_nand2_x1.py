@@ -62,7 +62,7 @@ def build(layout):
     ev_n, ev_p = evaluate_chains(EVALUATE, x_evaluate)
 
     # PINS over the V inverter's pmos, clear of its output riser. V comes down to its level
-    # on B_V's track, above that pin, and three tracks from S_F.
+    # on B_V's track, above that pin, four tracks from S_F.
     pin_x = [on_track(ev_n[0].contacts[3] + PIN_CLEAR) + k * tp.M2_TRACK_PITCH
              for k in range(len(PINS))]
     pins = dict(zip(PINS, pin_x))

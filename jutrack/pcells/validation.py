@@ -16,11 +16,6 @@ def strip(kind, first_column, specs):
     return chain(kind, first_column - END / 2, edge, specs)
 
 
-def after(chain_, specs, kind=None):
-    """Strip that starts one Act.b break right of chain_."""
-    return strip(kind or chain_.kind, chain_.contacts[-1] + GAP, specs)
-
-
 def output_chains(s, x=0.0):
     """S_V branch: NAND2, a slow-rising inverter loaded by a gate capacitor, an inverter
     and the output inverter. Returns (nmos chains, pmos chains), left to right.
