@@ -18,4 +18,4 @@ routing                    no violation after detailed routing
 signoff routed check       KLayout DRC clean, LVS 954 devices match
 ========================== ==================================================
 
-The plan (Place and route) records a first trial in which taps every 25 um left row segments of about 24 um, too short for the 25.92 um cell. With endcaps only, as now, the rows have no inner taps. The flow stops with a message on a missing input file, a cell that does not link, a floorplan that fails, a failed global placement, cells left unplaced or any routing violation (``tests/test_block.py``), and ``tests/test_block.py`` also checks that the committed netlist is the generator's output, that every network input comes from a port or an earlier gate, and that the tap policy adds inner taps only for a tapless cell.
+The plan (Place and route) records a first trial in which taps every 25 um left row segments of about 24 um, too short for the 25.92 um cell. With endcaps only, as now, the rows have no inner taps. The flow stops with a message on a missing input file, a cell that does not link, a floorplan that fails, a failed global placement, cells left unplaced or any routing violation (``tests/test_block.py``), and ``tests/test_block.py`` also checks that the committed netlist is the generator's output, that every network input comes from a port or an earlier gate, that the tap policy adds inner taps only for a tapless cell, and that after the fill no two neighbours in a row lie more than one site apart.

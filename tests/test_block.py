@@ -135,3 +135,18 @@ def test_core_of_a_netlist_without_cells_fails(tmp_path):
     empty.write_text("module cellwall (a);\n  input a;\nendmodule\n")
     with pytest.raises(ValueError, match="no cell instances"):
         network.core(empty, ["lef/JU_INV_X1.lef"], 0.65, 8)
+
+
+def test_fill_leaves_no_gap_of_two_sites(tmp_path):
+    status, log = flow(tmp_path, NETLIST="tests/cases/cellwall_inverters.v", CORE_W="60.00", CORE_H="10.08")
+    assert status == 0, log[-2000:]
+    widths = {"JU_TAP": 960, "JU_INV_X1": 1440}
+    rows = {}
+    for master, x, y in re.findall(r"^\s*-\s+\S+\s+(JU_\w+)\s+\+\s+(?:PLACED|FIXED)\s+\(\s*(\d+)\s+(\d+)\s*\)",
+                                   (tmp_path / "cellwall.def").read_text(), re.M):
+        rows.setdefault(int(y), []).append((int(x), int(x) + widths[master]))
+    assert len(rows) == 2
+    for spans in rows.values():
+        spans.sort()
+        gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
+        assert gaps and all(gap in (0, 480) for gap in gaps), gaps
