@@ -125,7 +125,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
    * - F3
      - high
      - The validation track needs 11 to 15 gate columns, and the V inverter's pmos and the 2.0 um output inverter pmos do not fit the pmos band. The cell comes to 36 to 40 sites, 1.48 to 1.65 times the area goal.
-     - The width is now worked out from the drawn layout. The output branch shares its strips (four strips instead of eight), the input pins sit over the V inverter, and every pmos over a Metal1 level is at most 0.95 um tall. The drawn cell is 52 sites, because the data inputs came to 10.2 fF and the 52 fF load that follows needs the wider forward pmos and a slower S_V branch.
+     - The width is now worked out from the drawn layout. The output branch shares its strips (five strips instead of eight), the input pins sit over the V inverter, and every pmos over a Metal1 level is at most 0.95 um tall. The drawn cell is 52 sites, because the data inputs came to 10.2 fF and the 52 fF load that follows needs the wider forward pmos and a slower S_V branch.
      - signoff's goal row, 125.80 um2 against 58.8 um2, in ``signoff/pending`` with the three attempts in ``doc/cells/JU_BSTTL_NAND2_X1.rst``.
    * - F4
      - medium

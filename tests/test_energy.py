@@ -29,6 +29,11 @@ def characterised(tmp_path, name):
     return {key: points[COLUMN][2] for key, points in arcs.items()}, times
 
 
+def window_end(times, index):
+    """3 ns after the step, or 50 ps before the next one."""
+    return min([times[index][0] + 3e-9] + [t - 50e-12 for t, _ in times[index + 1:]])
+
+
 def supply_energy(tmp_path, name, times):
     """Energy in pJ of each measured step of one instance, written apart from the characteriser.
 
@@ -44,8 +49,8 @@ def supply_energy(tmp_path, name, times):
              f".tran 2p {times[-1][0] + 4e-9:g} 0 10p"]
     for index in event(name).measured:
         start = times[index][0]
-        stop = min([start + 3e-9] + [t - 50e-12 for t, _ in times[index + 1:]])
-        lines.append(f".meas tran supply{index} integ i(vsupply) from={start - 50e-12:g} to={stop:g}")
+        lines.append(f".meas tran supply{index} integ i(vsupply) from={start - 50e-12:g} "
+                     f"to={window_end(times, index):g}")
         lines.append(f".meas tran quiet{index} avg i(vsupply) from={start - 250e-12:g} to={start - 50e-12:g}")
     found = spice.run("\n".join(lines) + "\n.end\n", tmp_path / "plain", "plain")
     energies = {}
@@ -54,8 +59,7 @@ def supply_energy(tmp_path, name, times):
         old, new = CELL.evaluate(CELL.levels(event(name).steps[:index])), CELL.evaluate(after)
         raised = sum(1 for pin in new if new[pin] and not old[pin])
         supply = -found[f"supply{index}"][0] * VDD
-        stop = min([times[index][0] + 3e-9] + [t - 50e-12 for t, _ in times[index + 1:]])
-        leakage = -found[f"quiet{index}"][0] * VDD * (stop - times[index][0] + 50e-12)
+        leakage = -found[f"quiet{index}"][0] * VDD * (window_end(times, index) - times[index][0] + 50e-12)
         energies[index] = (supply - leakage - raised * load * VDD ** 2) * 1e12
     return energies
 

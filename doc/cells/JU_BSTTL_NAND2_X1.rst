@@ -45,31 +45,31 @@ Sizes
 
 All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Widths are totals over fingers.
 
-============================== ========= ======== ======= ===========================================
-device                         W (um)    L (um)   fingers reason
-============================== ========= ======== ======= ===========================================
-stack pairs, 12 nmos           1.00      0.13     1       keeper_write at ss
-footer nmos                    6.00      0.13     6       keeper_write at ss; all stack fingers are
-                                                          1.00 um tall, because a step in the Activ
-                                                          next to a pair gate breaks Gat.d
-precharge pmos, each           1.90      0.13     2       keeper_release; 0.95 um fingers pass over
-                                                          the five Metal1 levels
-forward inverter nmos          1.00      0.13     2       S_T and S_F fall into 52 fF
-forward inverter pmos          1.90      0.13     2       S_T and S_F rise into 52 fF ahead of S_V
-keeper pmos                    0.30      0.50     1       weak against one pair and the footer
-evaluation NAND2 nmos          1.70      0.13     1       V edges, the tallest that the nmos band
-                                                          allows
-evaluation NAND2 pmos          0.95      0.13     1       under the levels
-evaluation inverter nmos       1.70      0.13     1       V falls on 6.00 um of footer and 3.80 um
-evaluation inverter pmos       3.80      0.13     4       of precharge gate
-output NAND2 nmos              0.40      0.13     1
-output NAND2 pmos              0.95      0.13     1
-first inverter nmos            1.00      0.13     1       S_V falls early
-first inverter pmos            0.95      0.36     1       S_V rises late; set for vmargin at fs_cold
-gate capacitor on sc0          1.00      0.50     1       nmos with source and drain at VSS
-second inverter nmos, pmos     1.00, 1.60 0.13    1, 2
-output inverter nmos, pmos     1.00, 1.60 0.13    1, 2
-============================== ========= ======== ======= ===========================================
+============================== =========== ======== ======= ===========================================
+device                         W (um)      L (um)   fingers reason
+============================== =========== ======== ======= ===========================================
+stack pairs, 12 nmos           1.00        0.13     1       keeper_write at ss
+footer nmos                    6.00        0.13     6       keeper_write at ss; all stack fingers are
+                                                            1.00 um tall, because a step in the Activ
+                                                            next to a pair gate breaks Gat.d
+precharge pmos, each           1.90        0.13     2       keeper_release; 0.95 um fingers pass over
+                                                            the five Metal1 levels
+forward inverter nmos          1.00        0.13     2       S_T and S_F fall into 52 fF
+forward inverter pmos          1.90        0.13     2       S_T and S_F rise into 52 fF ahead of S_V
+keeper pmos                    0.30        0.50     1       weak against one pair and the footer
+evaluation NAND2 nmos          1.70        0.13     1       V edges, the tallest that the nmos band
+                                                            allows
+evaluation NAND2 pmos          0.95        0.13     1       under the levels
+evaluation inverter nmos       1.70        0.13     1       V falls on 6.00 um of footer and 3.80 um
+evaluation inverter pmos       3.80        0.13     4       of precharge gate
+output NAND2 nmos              0.40        0.13     1
+output NAND2 pmos              0.95        0.13     1
+first inverter nmos            1.00        0.13     1       S_V falls early
+first inverter pmos            0.95        0.36     1       S_V rises late; set for vmargin at fs_cold
+gate capacitor on sc0          1.00        0.50     1       nmos with source and drain at VSS
+second inverter nmos, pmos     1.00, 1.60  0.13     1, 2
+output inverter nmos, pmos     1.00, 1.60  0.13     1, 2
+============================== =========== ======== ======= ===========================================
 
 Loads and thresholds
 --------------------
@@ -128,8 +128,8 @@ attempt  change                                                    sites   write
          long L, all nmos in one row (issue before this one)
 1        stack 1.00 and footer 6.00 in one strip, precharge over   59      not run   not run   not run
          the footer, pmos keeper only, X1-sized forward inverter,
-         output branch of NAND2 and three inverters in eight strips
-2        output branch in four strips, input pins over the V       53      89.0 ps   82.9 ps   15.9 ps   2.95    3.54
+         output branch of NAND2 and three inverters, eight strips
+2        output branch in five strips, input pins over the V       53      89.0 ps   82.9 ps   15.9 ps   2.95    3.54
          inverter, S_T and S_F load 44 fF
 3a       level buses 0.16 um wide, load 52 fF from all four data   54      88.5 ps   84.5 ps   24.9 ps   2.82    3.47
          inputs, forward pmos 1.90, one free track beside S_F

@@ -62,8 +62,6 @@ def net_capacitance(caps, net):
     return total
 
 
-
-
 def table(path, pairs):
     caps = capacitors(path)
     rows = []
