@@ -5,11 +5,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from jutrack import template as tp  # noqa: E402
+
 NAND2 = "JU_BSTTL_NAND2_X1"
 RAILS = ("T", "F", "V")
 PORT_TRIPLES = 4
-SITE_WIDTH = 0.48
-ROW_HEIGHT = 5.04
 
 
 def network(cells, seed):
@@ -87,9 +88,9 @@ def core(netlist, lefs, utilisation, rows):
         raise ValueError(f"no LEF size for {', '.join(missing)}")
     area = sum(sizes[m][0] * sizes[m][1] for m in masters)
     widest = max(sizes[m][0] for m in masters)
-    sites = -(-area / utilisation / rows / ROW_HEIGHT // SITE_WIDTH)
-    width = max(sites * SITE_WIDTH, widest)
-    return round(width, 2), round(rows * ROW_HEIGHT, 2), area / (width * rows * ROW_HEIGHT)
+    sites = -(-area / utilisation / rows / tp.SITE_HEIGHT // tp.SITE_WIDTH)
+    width = max(sites * tp.SITE_WIDTH, widest)
+    return round(width, 2), round(rows * tp.SITE_HEIGHT, 2), area / (width * rows * tp.SITE_HEIGHT)
 
 
 def main(argv):
