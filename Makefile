@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 # CELLS BUILT FROM SOURCE
-CELLS := JU_TAP JU_INV_X1 JU_BSTTL_NAND2_X1
+CELLS := JU_TAP JU_INV_X1 JU_BSTTL_NAND2_X1 JU_STTL_NAND2_X1
 
 # TOOLS
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
@@ -11,12 +11,13 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# dual-rail cells with a capacitance table in their datasheet: NET:NET pairs
-CAPS_JU_BSTTL_NAND2_X1 := n1:n2 S_T:S_F
+# dual-rail NAND2 cells side by side in one capacitance table, NET:NET pairs
+CAPS_CELLS := JU_BSTTL_NAND2_X1 JU_STTL_NAND2_X1
+CAPS_PAIRS := n1:n2 S_T:S_F
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jutrack_site.lef
-CAPS := $(patsubst CAPS_%,build/doc/%.caps.rst,$(filter CAPS_%,$(.VARIABLES)))
+CAPS := build/doc/nand2.caps.rst
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 # kit gates of the WDDL pair, extracted for the delay bench
 KIT_EXTRACTED := build/extracted/sg13g2_and2_1.spice build/extracted/sg13g2_or2_1.spice
@@ -32,7 +33,8 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 CELL_LEFS := build/lef/jutrack_site.lef $(CELLS:%=build/lef/%.lef)
 # cells without guard strips, which need JU_TAP within the tap distance
 TAPLESS :=
-LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py
+LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py \
+  jutrack/layout/draw.py jutrack/layout/tripletrack.py
 
 .PHONY: library layouts views block test signoff check clean
 .DELETE_ON_ERROR:
@@ -62,9 +64,10 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract signoff/jutrack.toml sg13g2_$*
 
-build/doc/%.caps.rst: build/extracted/%.spice jutrack/views/caps.py
+build/doc/nand2.caps.rst: $(CAPS_CELLS:%=build/extracted/%.spice) jutrack/views/caps.py jutrack/views/nodecap.py jutrack/spice.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m jutrack.views.caps $< $(CAPS_$*) --out $@
+	$(PYTHON) -m jutrack.views.caps --pairs $(CAPS_PAIRS) $(foreach cell,$(CAPS_CELLS),--cell $(cell) build/extracted/$(cell).spice) \
+	  --work build/caps --out $@
 
 # CHARACTERISATION, one Liberty file a corner
 build/liberty/jutrack_tt_1p20V_25C.lib: $(EXTRACTED) $(CHAR_SOURCES) $(LEF)

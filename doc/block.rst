@@ -1,7 +1,7 @@
 Cellwall block
 ==============
 
-``cellwall`` holds every row cell that has a layout, with its pins on the block's ports, and a random network of 24 JU_BSTTL_NAND2_X1, so that signoff's routed check sees each cell as it is now drawn, in a placed and routed block at a real density. The fixed part is JU_BSTTL_NAND2_X1 and two JU_INV_X1 in series. In the network each gate takes its A and B triples (T, F and V rails) from one of four port triples or from the outputs of an earlier gate, and every gate whose outputs no later gate uses drives a port triple. ``block/cellwall/network.py`` writes the netlist from a fixed seed (``--cells 24 --seed 11``), and its first line says so. The same script works out the core from the LEF sizes: six rows, and the narrowest width on the site grid that keeps the cells' area at or under 65 % of the core.
+``cellwall`` holds every row cell that has a layout, with its pins on the block's ports, and a random network of 24 JU_BSTTL_NAND2_X1, so that signoff's routed check sees each cell as it is now drawn, in a placed and routed block at a real density. The fixed part is JU_BSTTL_NAND2_X1 and JU_STTL_NAND2_X1 on the same input ports, and two JU_INV_X1 in series. In the network each gate takes its A and B triples (T, F and V rails) from one of four port triples or from the outputs of an earlier gate, and every gate whose outputs no later gate uses drives a port triple. ``block/cellwall/network.py`` writes the netlist from a fixed seed (``--cells 24 --seed 11``), and its first line says so. The same script works out the core from the LEF sizes: six rows, and the narrowest width on the site grid that keeps the cells' area at or under 65 % of the core.
 
 The flow is ``block/flow.tcl`` in OpenROAD, shared by every block. It reads the kit's technology LEF and our built LEFs and typical Liberty, floorplans ``JuSite`` rows with the template's tracks (Metal1 every 0.42 um in y from 0, Metal2 every 0.48 um in x from 0.24, and the same on Metal3 to Metal5), and keeps a margin of 6.72 um in x (a multiple of the Metal2 pitch) and 10.08 um in y (a multiple of the row height and the Metal1 pitch), so that every cell pin lands on a track and the rows start on the core's edge. ``place_endcaps`` puts JU_TAP at both ends of each row. Every cell of the design carries guard strips, so no tap goes inside a row; a cell listed in ``TAPLESS`` would add ``place_tapcells`` at 25 um. After detailed placement every gap of two sites or more is filled with JU_TAP, an odd gap keeping one free site, because a gap of two sites leaves 0.48 um between the NWells of its neighbours, under NW.b (0.62 um). JU_TAP stands in for the filler cells until JU_FILL1 and JU_FILL4 are built. The power grid is the Metal1 rails with Metal4 straps 1.2 um wide every 12 um. Global placement in OpenROAD takes no seed and is deterministic; detailed routing runs with ``-or_seed 42`` and at most 64 iterations. No buffer is inserted and no cell is resized.
 
@@ -10,12 +10,12 @@ ORFS's ``def2stream.py``, run where it lies in ``$FLOW_HOME``, merges the cells'
 ========================== ==================================================
 item                       value (``make block``)
 ========================== ==================================================
-die                        174.24 x 50.40 um, core 160.80 x 30.24 um, 6 rows
+die                        179.52 x 50.40 um, core 166.08 x 30.24 um, 6 rows
 utilisation                0.650 of the core by the cells' area
-instances                  371: 27 cells, 12 JU_TAP endcaps, 332 JU_TAP fill
-place and route            45 s wall
+instances                  384: 28 cells, 12 JU_TAP endcaps, 344 JU_TAP fill
+place and route            56 s wall
 routing                    no violation after detailed routing
-signoff routed check       KLayout DRC clean, LVS 954 devices match
+signoff routed check       KLayout DRC clean, LVS 984 devices match
 ========================== ==================================================
 
 The plan (Place and route) records a first trial in which taps every 25 um left row segments of about 24 um, too short for the 25.92 um cell. With endcaps only, as now, the rows have no inner taps. The flow stops with a message on a missing input file, a cell that does not link, a floorplan that fails, a failed global placement, cells left unplaced or any routing violation (``tests/test_block.py``), and ``tests/test_block.py`` also checks that the committed netlist is the generator's output, that every network input comes from a port or an earlier gate, that the tap policy adds inner taps only for a tapless cell, and that after the fill no two neighbours in a row lie more than one site apart.

@@ -71,6 +71,20 @@ def test_stub_without_validity_fails_the_bench(tmp_path):
     assert vmargin.main(["tt", "1.2", "25", str(tmp_path), "tests/cases/stub_no_validity.spice"]) == 1
 
 
+def test_unknown_cell_fails_the_bench(tmp_path, capsys):
+    status = vmargin.main(["--cell", "JU_NONE_X1", "tt", "1.2", "25", str(tmp_path),
+                           "tests/cases/stub_validity_first.spice"])
+    assert status == 1
+    assert "no vmargin figure for JU_NONE_X1" in capsys.readouterr().err
+
+
+def test_netlist_without_the_second_cell_fails_the_bench(tmp_path, capsys):
+    status = vmargin.main(["--cell", "JU_BSTTL_NAND2_X1", "--cell", "JU_STTL_NAND2_X1", "tt", "1.2", "25",
+                           str(tmp_path), "tests/cases/stub_validity_first.spice"])
+    assert status == 1
+    assert not [line for line in capsys.readouterr().out.splitlines() if line.startswith("sttl_nand2_ps")]
+
+
 def test_missing_netlist_fails_the_bench(tmp_path):
     assert keeper.main(["tt", "1.2", "25", str(tmp_path), str(tmp_path / "none.spice")]) == 1
 

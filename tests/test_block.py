@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block" / "cellwall"))
 import network  # noqa: E402
 
-LEFS = "lef/jutrack_site.lef lef/JU_TAP.lef lef/JU_INV_X1.lef lef/JU_BSTTL_NAND2_X1.lef"
+LEFS = "lef/jutrack_site.lef lef/JU_TAP.lef lef/JU_INV_X1.lef lef/JU_BSTTL_NAND2_X1.lef lef/JU_STTL_NAND2_X1.lef"
 WALL = "block/cellwall/cellwall.v"
 
 
@@ -108,6 +108,7 @@ def test_network_inputs_come_from_ports_or_earlier_cells():
 def test_core_reaches_the_utilisation(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
+                   "MACRO JU_STTL_NAND2_X1\n  SIZE 12.00 BY 5.04 ;\nEND JU_STTL_NAND2_X1\n"
                    "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
     width, height, reached = network.core(WALL, [lef], 0.65, 8)
     assert height == pytest.approx(8 * 5.04)
@@ -118,6 +119,7 @@ def test_core_reaches_the_utilisation(tmp_path):
 def test_core_is_at_least_the_widest_cell(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
+                   "MACRO JU_STTL_NAND2_X1\n  SIZE 12.00 BY 5.04 ;\nEND JU_STTL_NAND2_X1\n"
                    "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
     width, _, _ = network.core(WALL, [lef], 0.65, 200)
     assert width == pytest.approx(14.40)

@@ -32,14 +32,18 @@ def rc_ps(kohm):
 @pytest.fixture(scope="module")
 def stub(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stub")
-    netlist = os.path.abspath(f"{STUB}/JU_BSTTL_NAND2_X1.spice")
-    return delay.measure(spice.header("tt", 1.2, 25) + f".include {netlist}\n", 1.2, folder, netlist, STUB)
+    netlists = [os.path.abspath(f"{STUB}/{cell}.spice") for cell in ("JU_BSTTL_NAND2_X1", "JU_STTL_NAND2_X1")]
+    head = spice.header("tt", 1.2, 25) + "".join(f".include {netlist}\n" for netlist in netlists)
+    return delay.measure(head, 1.2, folder, netlists, STUB)
 
 
 @pytest.mark.parametrize("name,kohm", [
     ("bsttl_eval_s_t_ps", 20), ("bsttl_eval_s_f_ps", 30),
     ("bsttl_precharge_s_t_ps", 50), ("bsttl_precharge_s_f_ps", 50),
     ("bsttl_eval_s_v0_ps", 80), ("bsttl_precharge_s_v0_ps", 40),
+    ("sttl_eval_s_t_ps", 10), ("sttl_eval_s_f_ps", 40),
+    ("sttl_precharge_s_t_ps", 20), ("sttl_precharge_s_f_ps", 20),
+    ("sttl_eval_s_v1_ps", 60), ("sttl_precharge_s_v1_ps", 20),
     ("and2_rise_ps", 20), ("and2_fall_ps", 60), ("or2_rise_ps", 30), ("or2_fall_ps", 10),
 ])
 def test_stub_delays_against_rc(stub, name, kohm):
@@ -61,6 +65,24 @@ def test_stub_ratios(stub):
     assert stub["bsttl_nand2_validity_ratio"] == pytest.approx(valid / pair, rel=0.05)
 
 
+def test_stub_ratios_of_the_two_cells(stub):
+    pair = (rc_ps(20) + rc_ps(60) + rc_ps(30) + rc_ps(10)) / 4
+    sttl_data = (rc_ps(40) + rc_ps(20)) / 2       # S_F again, though STTL's S_T rises faster
+    sttl_valid = (rc_ps(60) + rc_ps(20)) / 2
+    assert stub["sttl_nand2_ratio"] == pytest.approx(sttl_data / pair, rel=0.05)
+    assert stub["sttl_nand2_validity_ratio"] == pytest.approx(sttl_valid / pair, rel=0.05)
+    assert stub["bsttl_over_sttl_ratio"] == pytest.approx(40 / 30, rel=0.05)
+    assert stub["bsttl_over_sttl_validity_ratio"] == pytest.approx(60 / 40, rel=0.05)
+
+
+def test_missing_sttl_netlist_fails_the_bench(tmp_path, capsys):
+    lone = tmp_path / "lone"
+    lone.mkdir()
+    (lone / "JU_BSTTL_NAND2_X1.spice").write_text(open(f"{STUB}/JU_BSTTL_NAND2_X1.spice").read())
+    status, printed, error = run(tmp_path, capsys, str(lone / "JU_BSTTL_NAND2_X1.spice"))
+    assert status == 1 and not printed
+
+
 # PICKING AND FAILING
 
 def test_worst_data_output_in_both_orders():
@@ -71,8 +93,11 @@ def test_worst_data_output_in_both_orders():
 
 
 def test_missing_measurement_fails():
-    found = {f"{key}": [1e-9] for key in ("av_rise0_d", "av_rise0_lo", "av_rise0_hi")}
-    with pytest.raises(spice.SpiceError, match="s_f_rise0_d"):
+    kit = [f"{tag}_{side}_{edge}_{point}" for tag in delay.KIT_GATES for side in ("in", "out")
+           for edge in ("rise", "fall") for point in ("d", "lo", "hi")]
+    found = {key: [1e-9 if "_in_" in key else 2e-9] for key in kit}
+    found.update({f"bsttl_av_rise0_{point}": [1e-9] for point in ("d", "lo", "hi")})
+    with pytest.raises(spice.SpiceError, match="bsttl_s_f_rise0_d"):
         delay.figures(found)
 
 
@@ -92,9 +117,9 @@ def test_missing_kit_netlist_fails_the_bench(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def chains(tmp_path_factory):
-    netlist = os.path.abspath("build/extracted/JU_BSTTL_NAND2_X1.spice")
-    head = spice.header("tt", 1.2, 25) + f".include {netlist}\n"
-    return delay.measure(head, 1.2, tmp_path_factory.mktemp("chains"), netlist)
+    netlists = [os.path.abspath(f"build/extracted/{cell}.spice") for cell in ("JU_BSTTL_NAND2_X1", "JU_STTL_NAND2_X1")]
+    head = spice.header("tt", 1.2, 25) + "".join(f".include {netlist}\n" for netlist in netlists)
+    return delay.measure(head, 1.2, tmp_path_factory.mktemp("chains"), netlists)
 
 
 def at_chain(lib, cell, pin, related, kind, slew_ps, load_pin):
@@ -111,11 +136,12 @@ def test_or2_edges_against_the_kit_liberty(chains):
     assert (chains["or2_rise_ps"] < chains["or2_fall_ps"]) == (rise < fall)
 
 
+@pytest.mark.parametrize("tag,cell", [("bsttl", "JU_BSTTL_NAND2_X1"), ("sttl", "JU_STTL_NAND2_X1")])
 @pytest.mark.parametrize("out,load_pin,cycle", [("S_F", "A_F", 0), ("S_T", "A_T", 1)])
-def test_bsttl_edges_against_our_liberty(chains, out, load_pin, cycle):
-    cell, name = "JU_BSTTL_NAND2_X1", out.lower()
-    rise = at_chain(OUR_LIB, cell, out, "A_V", "cell_rise", chains[f"bsttl_a_v_rise{cycle}_slew_ps"], load_pin)
-    fall = at_chain(OUR_LIB, cell, out, "A_V", "cell_fall", chains[f"bsttl_a_v_fall{cycle}_slew_ps"], load_pin)
-    assert chains[f"bsttl_eval_{name}_ps"] == pytest.approx(rise, rel=0.15)
-    assert chains[f"bsttl_precharge_{name}_ps"] == pytest.approx(fall, rel=0.15)
-    assert (chains[f"bsttl_eval_{name}_ps"] < chains[f"bsttl_precharge_{name}_ps"]) == (rise < fall)
+def test_triple_track_edges_against_our_liberty(chains, tag, cell, out, load_pin, cycle):
+    name = out.lower()
+    rise = at_chain(OUR_LIB, cell, out, "A_V", "cell_rise", chains[f"{tag}_a_v_rise{cycle}_slew_ps"], load_pin)
+    fall = at_chain(OUR_LIB, cell, out, "A_V", "cell_fall", chains[f"{tag}_a_v_fall{cycle}_slew_ps"], load_pin)
+    assert chains[f"{tag}_eval_{name}_ps"] == pytest.approx(rise, rel=0.15)
+    assert chains[f"{tag}_precharge_{name}_ps"] == pytest.approx(fall, rel=0.15)
+    assert (chains[f"{tag}_eval_{name}_ps"] < chains[f"{tag}_precharge_{name}_ps"]) == (rise < fall)

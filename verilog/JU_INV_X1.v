@@ -8,6 +8,6 @@ module JU_INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0599, 0.0559);
+    (A => Y) = (0.0600, 0.0561);
   endspecify
 endmodule

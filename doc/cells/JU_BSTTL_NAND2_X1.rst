@@ -162,8 +162,8 @@ The Liberty files ``liberty/jutrack_tt_1p20V_25C.lib`` and ``liberty/jutrack_ss_
 arc                    rise     fall     beside
 ====================== ======== ======== ==============================================
 A_V to S_F             199 ps   232 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
-A_V to S_T             207 ps   235 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
-A_V to S_V             357 ps   179 ps
+A_V to S_T             206 ps   235 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
+A_V to S_V             356 ps   179 ps
 A_T to S_F             126 ps
 ====================== ======== ======== ==============================================
 
@@ -174,16 +174,32 @@ Input capacitance at tt (Liberty ``capacitance``):
 ====== ========= ====== =========
 pin    C (fF)    pin    C (fF)
 ====== ========= ====== =========
-A_T    9.05      B_T    10.27
+A_T    9.03      B_T    10.26
 A_F    10.31     B_F    9.81
-A_V    10.30     B_V    9.01
+A_V    10.30     B_V    8.99
 ====== ========= ====== =========
 
 A_V fell from 20.9 fF on the first layout to 10.3 fF, because the validity buses no longer cross the stack and the output NAND2 is at minimum length.
 
-Extracted capacitance
----------------------
+Against the asymmetric reference
+--------------------------------
 
-Wiring capacitance of each node, coupled and to ground, from the netlist that ``signoff extract`` writes (``make library``). Device capacitance is not included. The difference is the first net's less the second's. Own spec rows bound its absolute value at the first layout's 0.313 fF for n1 and n2 and 0.030 fF for S_T and S_F.
+JU_STTL_NAND2_X1 is this cell with the STTL's pull-down (A_T and B_T in series on n1, A_F and B_F in parallel on n2) and everything else at the same sizes. Beside Table IV of the STTL paper (AND2 row):
 
-.. include:: JU_BSTTL_NAND2_X1.caps.rst
+========================== =============== ============== ========= ===================================
+figure                     JU_BSTTL_NAND2  JU_STTL_NAND2  BSTTL     STTL paper, Table IV (AND2)
+                           _X1             _X1            / STTL
+========================== =============== ============== ========= ===================================
+area                       125.80 um2      104.03 um2     1.21      1.41
+data delay, A_V to output  191.6 ps        173.2 ps       1.106     1.18
+validity delay, A_V to S_V 250.6 ps        250.6 ps       1.000
+========================== =============== ============== ========= ===================================
+
+The delays are the worst means that ``jutrack.benches.delay`` printed in signoff's run, with both chains in the same ngspice run. The validation track, latches and pin tracks are common to both cells, so the balanced stack adds only nine sites. See the STTL cell's datasheet for the comparison in full.
+
+Capacitance of n1, n2, S_T and S_F
+----------------------------------
+
+Wiring capacitance of each node, coupled and to ground, from the netlist that ``signoff extract`` writes (``make library``), and the whole-node capacitance, wiring and devices together, as charge over swing in ngspice on the same netlist (``jutrack.views.nodecap``, described in the STTL cell's datasheet). The differences are the first net's less the second's. Own spec rows bound the absolute wiring difference at the first layout's 0.313 fF for n1 and n2 and 0.030 fF for S_T and S_F. In this cell the device part is the same on both nodes of each pair, so the whole-node difference equals the wiring difference.
+
+.. include:: nand2.caps.rst

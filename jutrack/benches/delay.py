@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -5,6 +6,7 @@ from jutrack import spice
 from jutrack.benches.protocol import setup
 
 CELL = "JU_BSTTL_NAND2_X1"
+CELLS = {"bsttl": CELL, "sttl": "JU_STTL_NAND2_X1"}                            # tag: triple-track cell
 KIT_GATES = {"and2": ("sg13g2_and2_1", "vdd"), "or2": ("sg13g2_or2_1", "0")}   # gate, level on B
 KIT_NETLISTS = "build/extracted"
 
@@ -33,7 +35,7 @@ def pulse(rise, fall, vdd):
     return [(0, 0), (rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
 
 
-def bsttl_chain(order, vdd):
+def triple_chain(tag, cell, order, vdd):
     """Each stage's S_T, S_F and S_V drive the next one's A_T, A_F and A_V; B is held at 1.
 
     With B = 1 the cell inverts, so the middle stage raises S_F in the first cycle (A = 1 at
@@ -41,17 +43,17 @@ def bsttl_chain(order, vdd):
     """
     lines = []
     for k in range(STAGES):
-        nodes = {"A_T": f"at{k}", "A_F": f"af{k}", "A_V": f"av{k}",
+        nodes = {"A_T": f"{tag}_at{k}", "A_F": f"{tag}_af{k}", "A_V": f"{tag}_av{k}",
                  "B_T": "vdd", "B_F": "0", "B_V": "vdd",
-                 "S_T": f"at{k + 1}", "S_F": f"af{k + 1}", "S_V": f"av{k + 1}",
+                 "S_T": f"{tag}_at{k + 1}", "S_F": f"{tag}_af{k + 1}", "S_V": f"{tag}_av{k + 1}",
                  "VDD": "vdd", "VSS": "0"}
-        lines.append(instance(f"xb{k}", CELL, order, nodes))
-    rails = {"at0": [(0, 0)], "af0": [(0, 0)], "av0": [(0, 0)]}
-    for cycle, rail in enumerate(("at0", "af0")):
+        lines.append(instance(f"x{tag}{k}", cell, order, nodes))
+    rails = {f"{tag}_{rail}0": [(0, 0)] for rail in ("at", "af", "av")}
+    for cycle, rail in enumerate(("at", "af")):
         start = cycle * PERIOD
         fall = start + VALID + EVALUATE
-        rails[rail] += pulse(start + DATA, fall + 2 * EDGE, vdd)[1:]
-        rails["av0"] += pulse(start + VALID, fall, vdd)[1:]
+        rails[f"{tag}_{rail}0"] += pulse(start + DATA, fall + 2 * EDGE, vdd)[1:]
+        rails[f"{tag}_av0"] += pulse(start + VALID, fall, vdd)[1:]
     lines += [pwl(node, points) for node, points in rails.items()]
     return lines
 
@@ -70,24 +72,28 @@ def crossings(node, direction, start, vdd, name):
             for tag, fraction in (("d", 0.5), ("lo", LOW), ("hi", HIGH))]
 
 
-def deck(head, vdd, bsttl_order, kit):
-    """kit: {gate tag: (netlist, ports)}; head already includes the BSTTL netlist."""
-    lines = [f"* delay chains of {CELL}, {', '.join(cell for cell, _ in KIT_GATES.values())}", head]
+def deck(head, vdd, orders, kit):
+    """orders: {triple-track tag: ports}; kit: {gate tag: (netlist, ports)}; head already
+    includes the triple-track netlists."""
+    names = [CELLS[tag] for tag in orders] + [cell for cell, _ in KIT_GATES.values()]
+    lines = [f"* delay chains of {', '.join(names)}", head]
     lines += [f".include {path}" for path, _ in kit.values()]
     lines += [f"vvdd vdd 0 {vdd}"]
-    lines += bsttl_chain(bsttl_order, vdd)
+    for tag, order in orders.items():
+        lines += triple_chain(tag, CELLS[tag], order, vdd)
     for tag, (cell, level) in KIT_GATES.items():
         lines += kit_chain(tag, cell, kit[tag][1], level, vdd)
     lines += [f".tran 2p {2 * PERIOD:g} 0 10p", ".control", "run"]
     m, n = MIDDLE, MIDDLE + 1
-    for cycle in range(2):
-        start = cycle * PERIOD
-        precharge = start + VALID + EVALUATE
-        for edge, at in (("rise", start), ("fall", precharge)):
-            lines += crossings(f"av{m}", edge, at, vdd, f"av_{edge}{cycle}")
-            data = ("s_f", f"af{n}") if cycle == 0 else ("s_t", f"at{n}")
-            for out, node in (data, ("s_v", f"av{n}")):
-                lines += crossings(node, edge, at, vdd, f"{out}_{edge}{cycle}")
+    for tag in orders:
+        for cycle in range(2):
+            start = cycle * PERIOD
+            precharge = start + VALID + EVALUATE
+            for edge, at in (("rise", start), ("fall", precharge)):
+                lines += crossings(f"{tag}_av{m}", edge, at, vdd, f"{tag}_av_{edge}{cycle}")
+                data = ("s_f", f"{tag}_af{n}") if cycle == 0 else ("s_t", f"{tag}_at{n}")
+                for out, node in (data, ("s_v", f"{tag}_av{n}")):
+                    lines += crossings(node, edge, at, vdd, f"{tag}_{out}_{edge}{cycle}")
     for tag in KIT_GATES:
         for edge, at in (("rise", 0), ("fall", KIT_FALL)):
             lines += crossings(f"{tag}{m}", edge, at, vdd, f"{tag}_in_{edge}")
@@ -111,64 +117,88 @@ def worst(means):
     return name, means[name]
 
 
-def figures(found):
-    """Raw delays and slews in ps, the worst means and the two ratios.
+def figures(found, tags=tuple(CELLS)):
+    """Raw delays and slews in ps, the worst means and the ratios to the pair and between the cells.
 
     The middle stage raises S_F in cycle 0 and S_T in cycle 1; S_V switches in both.
     """
-    def delay(out, edge, cycle):
-        return (get(found, f"{out}_{edge}{cycle}_d") - get(found, f"av_{edge}{cycle}_d")) * 1e12
-
     def slew(name):
         return abs(get(found, f"{name}_hi") - get(found, f"{name}_lo")) * 1e12
 
     out = {}
-    for data, cycle in (("s_f", 0), ("s_t", 1)):
-        out[f"bsttl_eval_{data}_ps"] = delay(data, "rise", cycle)
-        out[f"bsttl_precharge_{data}_ps"] = delay(data, "fall", cycle)
-    for cycle in range(2):
-        out[f"bsttl_eval_s_v{cycle}_ps"] = delay("s_v", "rise", cycle)
-        out[f"bsttl_precharge_s_v{cycle}_ps"] = delay("s_v", "fall", cycle)
-        for edge in ("rise", "fall"):
-            out[f"bsttl_a_v_{edge}{cycle}_slew_ps"] = slew(f"av_{edge}{cycle}")
     for tag in KIT_GATES:
         for edge in ("rise", "fall"):
             out[f"{tag}_{edge}_ps"] = (get(found, f"{tag}_out_{edge}_d") - get(found, f"{tag}_in_{edge}_d")) * 1e12
             out[f"{tag}_in_{edge}_slew_ps"] = slew(f"{tag}_in_{edge}")
-
-    data_means = {name: (out[f"bsttl_eval_{name}_ps"] + out[f"bsttl_precharge_{name}_ps"]) / 2
-                  for name in ("s_t", "s_f")}
-    valid_means = {cycle: (out[f"bsttl_eval_s_v{cycle}_ps"] + out[f"bsttl_precharge_s_v{cycle}_ps"]) / 2
-                   for cycle in range(2)}
     pair = sum(out[f"{tag}_{edge}_ps"] for tag in KIT_GATES for edge in ("rise", "fall")) / 4
     if pair <= 0:
         raise spice.SpiceError(f"pair delay {pair:.2f} ps is not positive")
-    _, out["bsttl_nand2_data_ps"] = worst(data_means)
-    _, out["bsttl_nand2_validity_ps"] = worst(valid_means)
     out["pair_ps"] = pair
-    out["bsttl_nand2_ratio"] = out["bsttl_nand2_data_ps"] / pair
-    out["bsttl_nand2_validity_ratio"] = out["bsttl_nand2_validity_ps"] / pair
+
+    for tag in tags:
+        def delay(out_pin, edge, cycle):
+            return (get(found, f"{tag}_{out_pin}_{edge}{cycle}_d") - get(found, f"{tag}_av_{edge}{cycle}_d")) * 1e12
+
+        for data, cycle in (("s_f", 0), ("s_t", 1)):
+            out[f"{tag}_eval_{data}_ps"] = delay(data, "rise", cycle)
+            out[f"{tag}_precharge_{data}_ps"] = delay(data, "fall", cycle)
+        for cycle in range(2):
+            out[f"{tag}_eval_s_v{cycle}_ps"] = delay("s_v", "rise", cycle)
+            out[f"{tag}_precharge_s_v{cycle}_ps"] = delay("s_v", "fall", cycle)
+            for edge in ("rise", "fall"):
+                out[f"{tag}_a_v_{edge}{cycle}_slew_ps"] = slew(f"{tag}_av_{edge}{cycle}")
+        data_means = {name: (out[f"{tag}_eval_{name}_ps"] + out[f"{tag}_precharge_{name}_ps"]) / 2
+                      for name in ("s_t", "s_f")}
+        valid_means = {cycle: (out[f"{tag}_eval_s_v{cycle}_ps"] + out[f"{tag}_precharge_s_v{cycle}_ps"]) / 2
+                       for cycle in range(2)}
+        _, out[f"{tag}_nand2_data_ps"] = worst(data_means)
+        _, out[f"{tag}_nand2_validity_ps"] = worst(valid_means)
+        out[f"{tag}_nand2_ratio"] = out[f"{tag}_nand2_data_ps"] / pair
+        out[f"{tag}_nand2_validity_ratio"] = out[f"{tag}_nand2_validity_ps"] / pair
+
+    # the balanced cell against the asymmetric reference, as Table IV of the STTL paper gives it
+    if "bsttl" in tags and "sttl" in tags:
+        out["bsttl_over_sttl_ratio"] = out["bsttl_nand2_data_ps"] / out["sttl_nand2_data_ps"]
+        out["bsttl_over_sttl_validity_ratio"] = out["bsttl_nand2_validity_ps"] / out["sttl_nand2_validity_ps"]
     return out
 
 
-def measure(head, vdd, folder, netlist, kit_folder=KIT_NETLISTS):
+def ports(netlists, cell):
+    """Port order of cell from the first of the netlists that holds it."""
+    for netlist in netlists:
+        try:
+            return spice.subckt_ports(netlist, cell)
+        except (spice.SpiceError, OSError):
+            continue
+    raise spice.SpiceError(f"no .subckt {cell} in {', '.join(str(n) for n in netlists)}")
+
+
+def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS):
+    """netlists: the files that head includes, which hold the triple-track cells."""
     kit = {}
     for tag, (cell, _) in KIT_GATES.items():
         path = Path(kit_folder, f"{cell}.spice").resolve()
         if not path.is_file():
             raise spice.SpiceError(f"no netlist {path}; run make library")
         kit[tag] = (path, spice.subckt_ports(path, cell))
-    text = deck(head, vdd, spice.subckt_ports(netlist, CELL), kit)
-    return figures(spice.run(text, folder, "delay"))
+    orders = {tag: ports(netlists, cell) for tag, cell in CELLS.items()}
+    text = deck(head, vdd, orders, kit)
+    return figures(spice.run(text, folder, "delay"), tuple(orders))
 
 
 def main(argv):
+    """Outside signoff, a netlist argument is the BSTTL's and the STTL's is the file of that
+    name beside it."""
     kit_folder = KIT_NETLISTS
     if argv[:1] == ["--kit"]:
         kit_folder, argv = argv[1], argv[2:]
     try:
         head, vdd, folder, netlist = setup(CELL, argv)
-        found = measure(head, vdd, folder, netlist, kit_folder)
+        netlists = [netlist]
+        if "SIGNOFF_NETLIST" not in os.environ:
+            netlists.append(netlist.with_name(f"{CELLS['sttl']}.spice"))
+            head += f".include {netlists[-1]}\n"
+        found = measure(head, vdd, folder, netlists, kit_folder)
     except spice.SpiceError as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ import sys
 from jutrack import spice
 from jutrack.benches.protocol import DATA_LOAD, VALID_LOAD, WIRE, Cycle, instance, setup, sources, starts
 
-CELLS = {"JU_BSTTL_NAND2_X1": "bsttl_nand2_ps"}
+CELLS = {"JU_BSTTL_NAND2_X1": "bsttl_nand2_ps", "JU_STTL_NAND2_X1": "sttl_nand2_ps"}
 
 
 def cycles():
@@ -75,9 +75,17 @@ def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1"):
 
 
 def main(argv):
+    cells = []
+    while argv[:1] == ["--cell"]:
+        cells.append(argv[1])
+        argv = argv[2:]
+    found = {}
     try:
-        head, vdd, folder, _ = setup("JU_BSTTL_NAND2_X1", argv)
-        found = measure(head, vdd, folder)
+        for cell in cells or ["JU_BSTTL_NAND2_X1"]:
+            if cell not in CELLS:
+                raise spice.SpiceError(f"no vmargin figure for {cell}")
+            head, vdd, folder, _ = setup(cell, argv)
+            found.update(measure(head, vdd, folder / cell, cell))
     except spice.SpiceError as error:
         print(f"vmargin: {error}", file=sys.stderr)
         return 1

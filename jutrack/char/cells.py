@@ -44,13 +44,25 @@ def inverter(name):
                 leakage=[("!A", {"A": 0}), ("A", {"A": 1})])
 
 
-def bsttl_nand2():
-    def valid(s):
-        return s["A_V"] and s["B_V"]
+def valid(s):
+    return s["A_V"] and s["B_V"]
 
+
+def bsttl_nand2():
+    true = ("A_V & B_V & (A_T & B_F | A_F & B_T | A_F & B_F)",
+            lambda s: valid(s) and (s["A_T"] and s["B_F"] or s["A_F"] and s["B_T"] or s["A_F"] and s["B_F"]))
+    return triple_nand2("JU_BSTTL_NAND2_X1", true)
+
+
+def sttl_nand2():
+    true = ("A_V & B_V & (A_F | B_F)", lambda s: valid(s) and (s["A_F"] or s["B_F"]))
+    return triple_nand2("JU_STTL_NAND2_X1", true)
+
+
+def triple_nand2(name, true):
+    """Triple-track NAND2 whose S_T is the function true, as (Liberty text, python)."""
     outputs = {
-        "S_T": ("A_V & B_V & (A_T & B_F | A_F & B_T | A_F & B_F)",
-                lambda s: valid(s) and (s["A_T"] and s["B_F"] or s["A_F"] and s["B_T"] or s["A_F"] and s["B_F"])),
+        "S_T": true,
         "S_F": ("A_V & B_V & A_T & B_T", lambda s: valid(s) and s["A_T"] and s["B_T"]),
         "S_V": ("A_V & B_V", valid),
     }
@@ -71,7 +83,7 @@ def bsttl_nand2():
     leakage = [("!A_V & !B_V & !A_T & !A_F & !B_T & !B_F", {}),
                ("A_V & B_V & A_F & B_F", {"A_V": 1, "B_V": 1, "A_F": 1, "B_F": 1}),
                ("A_V & B_V & A_T & B_T", {"A_V": 1, "B_V": 1, "A_T": 1, "B_T": 1})]
-    return Cell("JU_BSTTL_NAND2_X1", ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V"], outputs,
+    return Cell(name, ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V"], outputs,
                 {pin: TRIPLE_LOADS for pin in outputs}, events,
                 data_pins=("A_T", "A_F", "B_T", "B_F"), leakage=leakage,
                 precharge="!(A_V & B_V)", settle=1.5e-9, setup=0.7e-9)
@@ -81,4 +93,4 @@ def tap():
     return Cell("JU_TAP", [], {}, {}, leakage=[("", {})])
 
 
-CELLS = {cell.name: cell for cell in (inverter("JU_INV_X1"), bsttl_nand2(), tap())}
+CELLS = {cell.name: cell for cell in (inverter("JU_INV_X1"), bsttl_nand2(), sttl_nand2(), tap())}

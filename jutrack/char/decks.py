@@ -1,6 +1,9 @@
 from jutrack.char.cells import SLEWS
 
 FAST = 20e-12               # ramp of unmeasured steps, 0 to 100 %
+# A 10 ps cap read a 16.5 ps output edge 2 ps slow, because the 20 % and 80 % crossings
+# are interpolated between points; 6 ps reads it 0.3 ps slow.
+MAX_STEP = 6e-12
 LOW, HIGH = 0.2, 0.8        # slew thresholds, as in the Liberty header
 
 
@@ -58,7 +61,7 @@ def event_deck(cell, ports, event, slew_ns, head, vdd):
     lines = [f"* {cell.name} {event.name} slew {slew_ns} ns", head]
     lines += instances(cell, ports, lambda pin, k: cell.loads[pin][k])
     lines += lines_src
-    lines += [f".tran 2p {stop:g} 0 10p", ".control", "run"]
+    lines += [f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run"]
     half = vdd / 2
     switched = {}
     for index in event.measured:

@@ -1,7 +1,7 @@
 * Stub of JU_BSTTL_NAND2_X1 for the delay bench. Each output follows its own comparator through
 * its own resistor into 10 fF, and each input takes 2 fF, so a stage loaded by the next one has
-* 12 fF: S_T rises through 2k (16.64 ps), S_F through 3k (24.95 ps), both fall through 5k
-* (41.59 ps), S_V rises through 8k (66.54 ps) and falls through 4k (33.27 ps).
+* 12 fF: S_T rises through 20k (166.4 ps), S_F through 30k (249.5 ps), both fall through 50k
+* (415.9 ps), S_V rises through 80k (665.4 ps) and falls through 40k (332.7 ps).
 .subckt JU_BSTTL_NAND2_X1 A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS
 bv v VSS v = v(VDD, VSS) * 0.25 * (1 + tanh(200 * (v(A_V, VSS) - v(VDD, VSS) / 2))) * (1 + tanh(200 * (v(B_V, VSS) - v(VDD, VSS) / 2)))
 bt nt VSS v = v(v, VSS) * (1 - 0.25 * (1 - tanh(200 * (v(A_F, VSS) - v(VDD, VSS) / 2))) * (1 - tanh(200 * (v(B_F, VSS) - v(VDD, VSS) / 2))))
