@@ -18,27 +18,33 @@ data event (A_T rise with B_F set, 80 ps slew)  11.5       40
 
 That gives 1110 CPU seconds for the BSTTL NAND2 at one corner, and 37 CPU minutes for tt and ss. The whole ``make library`` on eight cores took 36.4 CPU minutes (``make views``, the run that wrote the committed Liberty files), which agrees. JU_INV_X1 and JU_TAP add a few seconds.
 
-Two choices fixed the deck cost. Each deck measures every arc that its event produces, so a validity event gives the data output's and S_V's arcs and their precharge arcs. The ngspice step is capped at 10 ps.
+Two choices fixed the deck cost. Each deck measures every arc that its event produces, so a validity event gives the data output's and S_V's arcs and their precharge arcs. The ngspice step was capped at 10 ps.
 
 The redrawn JU_BSTTL_NAND2_X1 has no device of long L on its S_V path, so its decks hold a measured step 1.5 ns (was 6 ns) and an unmeasured one 0.7 ns (was 2.5 ns). The slowest arc, S_V rising at ss from a 0.5 ns slew into 52 fF, takes 0.85 ns, and signoff's arcs check passes the tables made with these holds. Timed with ``/usr/bin/time`` on ``python -m jutrack.char`` for tt and ss on the committed layout, the characterisation took 460.8 and 516.8 CPU seconds, 16.3 CPU minutes in all (91 decks a corner, JU_INV_X1 and JU_TAP included), against the 18 CPU minutes that each new triple-track cell may cost and the 37 of the first layout.
+
+The step cap is now 6 ps. With 10 ps, signoff's arcs check found the S_T slew of JU_STTL_NAND2_X1 at 1 fF 2.08 ps above its own run (18.56 ps against 16.48 ps, 2 ps allowed), and the balanced cell's fastest edges were 1.4 to 2.0 ps high. Both come from the 20 % and 80 % crossings being interpolated between time points 10 ps apart. On that deck the slew read 18.56, 17.73, 17.14, 16.81 and 16.52 ps at caps of 10, 8, 7, 6 and 2 ps, and the deck took 3.56, 4.20, 4.33, 4.95 and 12.50 CPU seconds. The characterisation at tt went from 460.8 CPU seconds (the balanced cell, JU_INV_X1 and JU_TAP at 10 ps) to 701.8 (the balanced cell alone at 6 ps). ss was not timed alone at 6 ps.
+
+JU_STTL_NAND2_X1 has the balanced cell's events and decks and four stack devices in place of twelve. Timed with ``/usr/bin/time`` on ``python -m jutrack.char --cells JU_STTL_NAND2_X1``, it took 415.6 CPU seconds at tt and 465.2 at ss (83 decks a corner), 14.7 CPU minutes, against the 18 that a new triple-track cell may cost. These timings alone, and the 701.8 above, were taken after the clean-clone run below, when the machine ran slower. The whole characterisation at tt took 1110 CPU seconds and 143 s of wall time then, and 112 s of wall time inside the ``make library`` run of the table below, so CPU figures on this machine move by about a quarter from run to run.
 
 CI steps
 --------
 
-CPU minutes of each step on the eight-core machine, on the redrawn JU_BSTTL_NAND2_X1 (commit f07e650), and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
+CPU minutes of each step on the eight-core machine, for JU_TAP, JU_INV_X1, JU_BSTTL_NAND2_X1 and JU_STTL_NAND2_X1 (commit 78a70f2), and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
 
 =================================================== ============ =============
 step                                                CPU minutes  on two cores
 =================================================== ============ =============
 install (Debian packages, virtual environment)      0.3          0.3
-library: layouts, LEF, extraction, capacitance      15.9         8.0
-tables, characterisation at tt and ss
+library: layouts, LEF, extraction, capacitance      30.7         15.4
+table, characterisation at tt and ss
 cellwall place and route                            0.9          0.9
-pytest                                              1.1          0.6
-signoff, every check with the spec samples and the  55.9         28.0
+pytest                                              1.3          0.7
+signoff, every check with the spec samples and the  64.4         32.2
 two faults
 =================================================== ============ =============
 
-The library line is ``time make library`` in a working copy (15 min 46 s user and 12 s system). The characterisation alone, timed in a separate run (see above), took 16.3 CPU minutes, so the two timings differ by about 0.5 CPU minutes from run to run. The signoff line is ``time signoff run signoff/jutrack.toml`` in the same working copy (54 min 57 s user, 54 s system, 8 min 4 s wall). The spec check in it makes 180 vmargin and 180 keeper runs and one delay run, and takes 401 s of the wall time. Place and route of the 24-gate cellwall network is single-threaded, 45 to 53 s.
+The library line is ``time make library`` in a working copy (30 min 24 s user and 18 s system, 3 min 56 s wall), of which the capacitance table's eight ngspice runs take 0.2 CPU minutes. The signoff line is ``time signoff run signoff/jutrack.toml`` in the same working copy (63 min 30 s user, 56 s system, 9 min 25 s wall). The spec check in it makes 180 vmargin runs, each on both NAND2 cells, 180 keeper runs and one delay run with the chains of both cells, and takes 468 s of the wall time. Place and route of the 25-gate cellwall network is single-threaded, 40 to 56 s.
 
-The whole ``.ci/run`` on a clean clone of commit f07e650, with an empty HOME, took 70.4 CPU minutes (``time .ci/run``: 11 min 43 s on eight cores, 69 min 10 s user and 1 min 11 s system, with the steps at install 15 s, library 156 s, place and route 53 s, pytest 62 s and signoff 413 s). On two cores that comes to about 36 minutes, which leaves about 24 minutes. The next triple-track cells each add about 16 CPU minutes of characterisation if they cost what this cell does, and the studies are not built yet; both come out of that margin. The levers, in order, are fewer time points (a 20 ps step cap where 5 % holds against signoff) and fewer slews for the data events.
+Against the run of commit f07e650 the library step grew by 14.8 CPU minutes, for the STTL cell and the 6 ps cap together. The timings alone above put more than that on the two, because they ran in the slower period, so the split between them is not known better. The signoff step grew by 8.5 CPU minutes, the STTL cell's arcs, logic and vmargin runs and its delay chain.
+
+The whole ``.ci/run`` on a clean clone of commit 78a70f2, with an empty HOME, took 96.4 CPU minutes (``time .ci/run``: 15 min 17 s on eight cores, 95 min 3 s user and 1 min 20 s system, with the steps at install 9 s, library 238 s, place and route 40 s, pytest 61 s and signoff 566 s). On two cores that comes to about 49 minutes, which leaves about 11 minutes. The XOR2 and SABL cells and the studies do not fit in that margin at today's cost. The levers, in order, are fewer decks for the data events (one slew row measured where the others follow within 5 %) and a 7 ps cap, which read the edge above 0.66 ps high and cost 22 % over 10 ps on that deck.
