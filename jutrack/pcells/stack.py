@@ -6,7 +6,9 @@ from jutrack.pcells.devices import place
 
 
 def stack_chain(w, l, n1_pairs, n2_pairs, footer_w, footer_l, footer_fingers=2, x=0.0):
-    """Pull-down network: n1 pairs, footer, n2 pairs in one strip sharing contacts.
+    """Pull-down network: n1 pairs, footer, n2 pairs in one strip sharing contacts. A pair is
+    two devices in a row, in series (BSTTL) or in parallel about a shared middle column (the
+    n2 side of STTL), which the wiring decides.
 
     An even footer finger count starts and ends on n0, so both halves share it.
     """
@@ -18,7 +20,7 @@ def stack_chain(w, l, n1_pairs, n2_pairs, footer_w, footer_l, footer_fingers=2, 
 
 
 class Stack(pya.PCellDeclarationHelper):
-    """Balanced NMOS stack: series pairs of equal devices around a two-finger footer."""
+    """NMOS pull-down strip: pairs of equal devices on both sides of the footer."""
 
     def __init__(self):
         super().__init__()
