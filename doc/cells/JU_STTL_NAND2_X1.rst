@@ -36,7 +36,7 @@ VDD VSS  supply Metal1 rails
 Circuit
 -------
 
-n1 discharges through the series pair (B_T, A_T), whose inner node is n3, and n2 through A_F or B_F, which share their drain on n2. Both paths end on n0 and the six-finger footer on V. One input combination (A = B = 1) opens the pair on n1. The other three open one or both of the single devices on n2, so n2 discharges through two transistors, or three when both are open in parallel, where n1 always needs three in series. A_T and B_T drive one gate each, and so do A_F and B_F. This is the asymmetry in current path and capacitance that the balanced cell removes.
+n1 discharges through the series pair (B_T, A_T), whose inner node is n3, and n2 through A_F or B_F, which share their drain on n2. Both paths end on n0 and the six-finger footer on V. One input combination (A = B = 1) opens the pair on n1. The other three open one or both of the single devices on n2, so n2 discharges through one device and the footer, or two devices in parallel and the footer, where n1 always discharges through two devices in series and the footer. A_T and B_T drive one gate each, and so do A_F and B_F. This is the asymmetry in current path and capacitance that the balanced cell removes.
 
 The evaluation branch, the output branch that makes S_V, the precharge pair, the forward inverters and the pmos keepers are those of JU_BSTTL_NAND2_X1 at the same sizes (see its datasheet). The stack devices are 1.00/0.13 um like the balanced cell's pairs, and the footer is 6.00/0.13 um in six fingers. The keeper rows of the specification are run on JU_BSTTL_NAND2_X1 only. n1 of this cell discharges through the same pair and footer against the same keeper, with less capacitance on the node (see below), and n2 through a single device.
 
@@ -59,7 +59,7 @@ fs_hot     84.1 ps
 bound      >= 20 ps
 ========== ============
 
-The largest data input is 5.98 fF at tt against 10.17 fF on the balanced cell, which leaves 18.08 fF of room in the load row at tt and 17.95 fF at fs_cold, the least. The n2 pull-down of a single device makes S_T rise early, so vmargin has several times the balanced cell's room at every corner.
+The largest data input is 5.98 fF at tt against 10.17 fF on the balanced cell, which leaves 18.08 fF of room in the load row at tt and 17.95 fF at fs_cold, the least. Both nodes carry less capacitance than in the balanced cell (see below) and n2 discharges through a single device, so S_T and S_F rise earlier against the same S_V. The least vmargin, at fs_cold, has 34 ps of room above the bound against the balanced cell's 5 ps.
 
 Delay against the WDDL pair and the balanced cell
 -------------------------------------------------
@@ -93,7 +93,7 @@ The areas are signoff's ``CELL.area_um2`` figures, and the delays are the worst 
 Layout
 ------
 
-The cell is 20.64 um wide (43 sites), 104.03 um2, 5.7 times the WDDL pair. It is drawn by the same assembly as JU_BSTTL_NAND2_X1 (``jutrack/layout/tripletrack.py``), with a stack strip of 11 contact columns in place of 19: n1, n3 and n0 left of the footer, n0, n2 and n0 right of it. The precharge pair lies over the footer, latch T is the mirror image of latch F about the footer's centre column, and the data inputs and V cross both latches on the same Metal1 levels, so the wiring differs from the balanced cell's only where the stack is shorter. n1 and n2 run on Metal2 from their latch to the precharge drains. n1's contact column is the left end of the strip and n2's is one column further from the axis, so n2's line is one contact pitch longer.
+The cell is 20.64 um wide (43 sites), 104.03 um2, 5.7 times the WDDL pair. It is drawn by the same assembly as JU_BSTTL_NAND2_X1 (``jutrack/layout/tripletrack.py``), with a stack strip of 11 contact columns in place of 19: n1, n3 and n0 left of the footer, n0, n2 and n0 right of it. The precharge pair lies over the footer, latch T is the mirror image of latch F about the footer's centre column, and the data inputs and V cross both latches on the same Metal1 levels, so the wiring differs from the balanced cell's only where the stack is shorter. n1 and n2 run on equal Metal2 lines, mirror images of each other, from their latch to the precharge drains. n1 comes down on the end column of the strip, beside the latch, and n2 on the middle column between the A_F and B_F gates. The extraction gives n2 0.23 fF more wiring than n1.
 
 Timing
 ------
