@@ -68,6 +68,20 @@ def run(deck, folder, name="deck"):
     return figures
 
 
+def logical_lines(text):
+    """Netlist lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise SpiceError(f"continuation with nothing before it: {raw}")
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def subckt_ports(netlist, cell):
     """Port order of a subcircuit, as its .subckt line gives it."""
     for line in Path(netlist).read_text().splitlines():

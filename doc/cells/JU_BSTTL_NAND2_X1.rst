@@ -195,7 +195,7 @@ data delay, A_V to output  191.6 ps        173.2 ps       1.106     1.18
 validity delay, A_V to S_V 250.6 ps        250.6 ps       1.000
 ========================== =============== ============== ========= ===================================
 
-The delays are the worst means that ``jutrack.benches.delay`` printed in signoff's run, with both chains in the same ngspice run. The validation track, latches and pin tracks are common to both cells, so the balanced stack adds only nine sites. See the STTL cell's datasheet for the comparison in full.
+The delays are the worst means that ``jutrack.benches.delay`` printed in the signoff run in the working copy of commit 78a70f2, with both chains in the same ngspice run. The validation track, latches and pin tracks are common to both cells, so the balanced stack adds only nine sites. See the STTL cell's datasheet for the comparison in full.
 
 Capacitance of n1, n2, S_T and S_F
 ----------------------------------

@@ -45,7 +45,7 @@ Loads and validity order
 
 S_T and S_F share the 52 fF ``max_capacitance`` of the balanced cell. The vmargin bench measures this cell's data inputs as it does the balanced cell's, and the own row ``vmargin_load_sttl_nand2`` holds 52 fF above four of the largest input plus 10 fF of wire.
 
-``jutrack.benches.vmargin`` runs the triple-track protocol on this cell in every run in which it runs the balanced cell, from the same netlist file that signoff passes it. The figures below are the least vmargin at each corner over 30 mismatch samples, from ``spec/values.csv`` of ``signoff run signoff/jutrack.toml`` (the run of this issue's last commit), and the input capacitance and load room at tt.
+``jutrack.benches.vmargin`` runs the triple-track protocol on this cell in every run in which it runs the balanced cell, from the same netlist file that signoff passes it. The figures below are the least vmargin at each corner over 30 mismatch samples, from ``spec/values.csv`` of ``signoff run signoff/jutrack.toml`` (run in the working copy of commit 78a70f2), and the input capacitance and load room at tt.
 
 ========== ============
 corner     vmargin
@@ -64,7 +64,7 @@ The largest data input is 5.98 fF at tt against 10.17 fF on the balanced cell, w
 Delay against the WDDL pair and the balanced cell
 -------------------------------------------------
 
-``jutrack.benches.delay`` runs a chain of four extracted JU_STTL_NAND2_X1 in the same ngspice run as the chains of JU_BSTTL_NAND2_X1, ``sg13g2_and2_1`` and ``sg13g2_or2_1`` (see the balanced cell's datasheet for the protocol). The figures are those that the bench printed in signoff's run (``spec/delay/tt/command.log``).
+``jutrack.benches.delay`` runs a chain of four extracted JU_STTL_NAND2_X1 in the same ngspice run as the chains of JU_BSTTL_NAND2_X1, ``sg13g2_and2_1`` and ``sg13g2_or2_1`` (see the balanced cell's datasheet for the protocol). The figures are those that the bench printed in the same signoff run (``spec/delay/tt/command.log``).
 
 ============================ ============ ============ ==========
 path                         rise         fall         mean
@@ -122,7 +122,7 @@ A_V    10.30     B_V    8.99
 
 Each data rail drives one stack gate here and three in the balanced cell, so the data inputs take about half the balanced cell's capacitance.
 
-The energy of an event that switches S_V and a data output is split between the two outputs' ``internal_power`` groups as in the balanced cell. In signoff's run the energy items of this cell took their events from A_V and passed. For the balanced cell signoff took S_V's from B_V, which fails and stands in ``signoff/pending`` with a ``tool:`` reason.
+The energy of an event that switches S_V and a data output is split between the two outputs' ``internal_power`` groups as in the balanced cell. In that signoff run the energy items of this cell took their events from A_V and passed. For the balanced cell signoff took S_V's from B_V, which fails and stands in ``signoff/pending`` with a ``tool:`` reason.
 
 Capacitance of n1, n2, S_T and S_F
 ----------------------------------

@@ -1,6 +1,7 @@
 import os
 import sys
 
+from jutrack import spice
 from jutrack.views import caps
 
 PAIRS = {"n1_n2_ff": ("n1", "n2"), "s_t_s_f_ff": ("S_T", "S_F")}
@@ -22,7 +23,7 @@ def main(argv):
         return 1
     try:
         found = differences(netlist)
-    except (caps.CapsError, OSError) as error:
+    except (caps.CapsError, spice.SpiceError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -1,8 +1,8 @@
 from jutrack.char.cells import SLEWS
 
 FAST = 20e-12               # ramp of unmeasured steps, 0 to 100 %
-# A 10 ps cap read a 16.5 ps output edge 2 ps slow, because the 20 % and 80 % crossings
-# are interpolated between points; 6 ps reads it 0.3 ps slow.
+# A 10 ps cap read a 16.5 ps output edge 2 ps too long, because the 20 % and 80 % crossings
+# are interpolated between points; 6 ps reads it 0.3 ps too long.
 MAX_STEP = 6e-12
 LOW, HIGH = 0.2, 0.8        # slew thresholds, as in the Liberty header
 

@@ -25,24 +25,12 @@ def spice_number(text):
     return value * SCALE.get(suffix, 1.0)
 
 
-def logical_lines(path):
-    lines = []
-    with open(path) as spice:
-        for raw in spice:
-            line = raw.strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    return lines
-
-
 def capacitors(path, cell=None):
     """Capacitors of the netlist, or of one .subckt in it, as (net, net, farad), nets in lower case."""
     found = []
     ports = None
     inside = cell is None
-    for line in logical_lines(path):
+    for line in spice.logical_lines(Path(path).read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -22,26 +22,13 @@ class NodeError(spice.SpiceError):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise NodeError(f"continuation with nothing before it: {raw}")
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def subcircuits(netlist):
     """Every .subckt of the netlist as {name: (ports, parameters, body lines)}."""
     path = Path(netlist)
     if not path.is_file():
         raise NodeError(f"no netlist {path}")
     blocks, current = {}, None
-    for line in logical_lines(path.read_text()):
+    for line in spice.logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
