@@ -48,3 +48,8 @@ The library line is ``time make library`` in a working copy (30 min 24 s user an
 Against the run of commit f07e650 the library step grew by 14.8 CPU minutes, for the STTL cell and the 6 ps cap together. The timings alone above put more than that on the two, because they ran in the slower period, so the split between them is not known better. The signoff step grew by 8.5 CPU minutes, the STTL cell's arcs, logic and vmargin runs and its delay chain.
 
 The whole ``.ci/run`` on a clean clone of commit 78a70f2, with an empty HOME, took 96.4 CPU minutes (``time .ci/run``: 15 min 17 s on eight cores, 95 min 3 s user and 1 min 20 s system, with the steps at install 9 s, library 238 s, place and route 40 s, pytest 61 s and signoff 566 s). On two cores that comes to about 49 minutes, which leaves about 11 minutes. The XOR2 and SABL cells and the studies do not fit in that margin at today's cost. The levers, in order, are fewer decks for the data events (one slew row measured where the others follow within 5 %) and a 7 ps cap, which read the edge above 0.66 ps high and cost 22 % over 10 ps on that deck.
+
+S_V power groups
+----------------
+
+S_V's power groups need an event in which S_V switches alone, so each triple-track cell has two more validity events (A_V and B_V with no data rail set), ten decks a corner. One such deck of JU_BSTTL_NAND2_X1 at tt and 80 ps took 6.35 CPU seconds against 7.85 for a validity event with data (``/usr/bin/time`` on ngspice in the deck's own folder). For both NAND2 cells at tt and ss that adds about 4.3 CPU minutes to the library step, which the budget work of the next change has to pay for.

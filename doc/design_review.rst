@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,13 @@ The first plan was given to three reviewers who had no part in it, as recorded i
    * - T3
      - medium
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
-     - The groups of the outputs that switch together carry equal shares of the event energy. An item that signoff fails for the split stands in ``signoff/pending`` with a ``tool:`` reason and holds the release. ``[models] differs`` is not used, because it would drop the energy comparison for every cell.
-     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass, but S_V's group from B_V (74.5 fJ at tt) fails against 105.8 to 152.3 fJ. It stands in ``signoff/pending`` with a ``tool:`` reason, after a probe configuration with S_V's validity groups doubled passed the item and broke the sum.
+     - The groups of the outputs that switch together carry equal shares of the event energy. ``[models] differs`` is not used, because it would drop the energy comparison for every cell. The finding itself did not hold, because signoff takes half of an event that switches two outputs (row E1).
+     - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass. The S_V item that failed is row E1.
+   * - E1
+     - medium
+     - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. Probes on c83344a showed that signoff halves an event that switches two outputs, as our split does: S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.
+     - The characteriser adds a validity event for each validity input with no data rail set, and S_V's ``internal_power`` groups from A_V and B_V carry ``when`` conditions. Where a data output switches with S_V (``(A_T | A_F) & (B_T | B_F)`` for the balanced cell, ``A_F | B_F | A_T & B_T`` for STTL, with the other validity input at 1) the group carries half of the event, and elsewhere the whole. The same holds for JU_STTL_NAND2_X1. The ``tool:`` row is removed.
+     - signoff's arcs check on both NAND2 cells at tt and ss, where every energy item passes (``signoff run signoff/jutrack.toml --only arcs,liberty`` in the working copy of this change: S_V of the balanced cell 105.7 fJ against 106 fJ at tt with S_V alone, 58.71 fJ against 118.9 fJ at ss with a data output). ``tests/test_energy.py`` compares every S_V group of both cells from A_V and B_V with a second ngspice run of each side state that its condition covers, evaluation and precharge apart, within 5 % at one grid point. The same groups with their conditions swapped fail on every side state, and over the nine legal data states the conditions agree with the outputs that switch.
    * - T4
      - low
      - At the chain's slew and load the rise and fall delays of ``sg13g2_and2_1`` differ by less than 20 %, so a 15 % check on and2_1 cannot catch a swapped edge.

@@ -56,3 +56,54 @@ def test_unbalanced_braces_fail(tmp_path):
     broken.write_text(open(CASE).read().rsplit("}", 3)[0])
     with pytest.raises(tables.LibertyError, match="unbalanced"):
         tables.table(broken, "CASE_X1", "Y", "A", "cell_rise")
+
+
+# POWER GROUPS AND THEIR CONDITIONS
+
+POWER = "tests/cases/power_case.lib"
+
+
+def test_power_groups_keep_their_conditions_in_order():
+    found = tables.power_groups(POWER, "CASE_X1", "Y", "A")
+    assert [when for when, _ in found] == ["B & (C | D)", "B & !(C | D)"]
+    assert found[0][1]["fall"][2] == [[5, 6], [7, 8]]
+    assert found[1][1]["rise"][2] == [[10, 20], [30, 40]]
+    assert "fall" not in found[1][1]
+
+
+@pytest.mark.parametrize("related,message", [
+    ("B", "has no table"),
+    ("C", "does not fit"),
+    ("D", "no internal_power"),
+])
+def test_missing_or_garbled_power_groups_fail(related, message):
+    with pytest.raises(tables.LibertyError, match=message):
+        tables.power_groups(POWER, "CASE_X1", "Y", related)
+
+
+@pytest.mark.parametrize("when,state,value", [
+    ("B & (C | D)", {"B": 1, "C": 0, "D": 1}, True),
+    ("B & (C | D)", {"B": 1, "C": 0, "D": 0}, False),
+    ("B & !(C | D)", {"B": 1, "C": 0, "D": 0}, True),
+    ("!B & C", {"B": 0, "C": 1}, True),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, False),
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, True),
+    ("B & C | A", {"A": 1, "B": 0, "C": 0}, True),
+    ("!!A", {"A": 1}, True),
+])
+def test_when_follows_liberty_precedence(when, state, value):
+    assert tables.holds(when, state) is value
+
+
+@pytest.mark.parametrize("when,message", [
+    ("", "empty"),
+    ("A &", "expected more"),
+    ("(A | B", "expected \\)"),
+    ("A B", "out of place"),
+    ("A & | B", "out of place"),
+    ("A ^ B", "cannot read"),
+    ("A & E", "not a pin"),
+])
+def test_garbled_when_fails(when, message):
+    with pytest.raises(tables.LibertyError, match=message):
+        tables.holds(when, {"A": 1, "B": 0})

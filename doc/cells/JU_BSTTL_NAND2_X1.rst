@@ -167,7 +167,7 @@ A_V to S_V             356 ps   179 ps
 A_T to S_F             126 ps
 ====================== ======== ======== ==============================================
 
-Where a validity input switches S_V and one data output in the same step, the event's energy from the supply, less leakage and the CV2 of the loads that rise, is split equally between the two outputs' ``internal_power`` groups. OpenSTA adds the groups of every output that switches, so the sum is the event energy. signoff judges S_V's half against the whole event and fails it, which stands in ``signoff/pending`` with a ``tool:`` reason.
+Where a validity input switches S_V and one data output in the same step, the event's energy from the supply, less leakage and the CV2 of the loads that rise, is split equally between the two outputs' ``internal_power`` groups. OpenSTA adds the groups of every output that switches, so the sum is the event energy. Where the other pair's rails are both 0, S_V switches alone, and its group under the condition ``!((A_T | A_F) & (B_T | B_F))`` (with the other validity input at 1) carries the whole event. At tt, slew 10 ps and 1 fF, S_V's rise plus fall energy from B_V is 74.42 fJ where a data output switches with it and 105.66 fJ where it switches alone (typical Liberty of this change).
 
 Input capacitance at tt (Liberty ``capacitance``):
 

@@ -122,7 +122,7 @@ A_V    10.30     B_V    8.99
 
 Each data rail drives one stack gate here and three in the balanced cell, so the data inputs take about half the balanced cell's capacitance.
 
-The energy of an event that switches S_V and a data output is split between the two outputs' ``internal_power`` groups as in the balanced cell. In that signoff run the energy items of this cell took their events from A_V and passed. For the balanced cell signoff took S_V's from B_V, which fails and stands in ``signoff/pending`` with a ``tool:`` reason.
+The energy of an event that switches S_V and a data output is split between the two outputs' ``internal_power`` groups as in the balanced cell. S_V's groups carry the condition ``A_F | B_F | A_T & B_T`` (half of the event) and its negation (the whole event, S_V alone), with the other validity input at 1. At tt, slew 10 ps and 1 fF, S_V's rise plus fall energy from A_V is 68.83 fJ and 102.01 fJ (typical Liberty of this change).
 
 Capacitance of n1, n2, S_T and S_F
 ----------------------------------

@@ -58,6 +58,24 @@ def timing_sense(cell, related, pin):
     return senses.pop()
 
 
+def power_groups(cell, related, grid):
+    """Side states of one arc by power group, as {when: {side: table}}.
+
+    An event in which S_V switches alone books all of its energy to S_V, and one in which
+    a data output switches with it books half, so the two kinds of side state need groups
+    of their own. Every other arc keeps one group without a condition.
+    """
+    if not cell.evaluates:
+        return {"": grid}
+    events = {event.name: event for event in cell.events}
+    parts = {True: {}, False: {}}
+    for side, table in grid.items():
+        parts[bool(cell.evaluates[1](cell.levels(events[side].steps)))][side] = table
+    if not parts[True] or not parts[False]:
+        return {"": grid}
+    return {cell.power_when(related, evaluating): part for evaluating, part in parts.items()}
+
+
 def characterise(cell, results, vdd, lef):
     """Liberty data of one cell from the figures of its decks."""
     leakage, per_arc, caps = [], {}, {}
@@ -79,15 +97,17 @@ def characterise(cell, results, vdd, lef):
             directions = per_arc.get((related, pin))
             if not directions:
                 continue
-            tables = {}
+            tables, power = {}, {}
             for direction, sides in directions.items():
                 grid = {side: [by_slew[s] for s in SLEWS] for side, by_slew in sides.items()
                         if len(by_slew) == len(SLEWS)}
-                delay, slew, energy, _ = measure.slowest(grid)
-                tables[direction] = (delay, slew, energy)
+                delay, slew, _, _ = measure.slowest(grid)
+                tables[direction] = (delay, slew)
+                for when, group in power_groups(cell, related, grid).items():
+                    power.setdefault(when, {})[direction] = measure.slowest(group)[2]
             sense = timing_sense(cell, related, pin)
             kind = "combinational_rise" if related in cell.data_pins else "combinational"
-            arcs.append({"related": related, "sense": sense, "type": kind, "tables": tables})
+            arcs.append({"related": related, "sense": sense, "type": kind, "tables": tables, "power": power})
         outputs[pin] = {"function": function, "loads": cell.loads[pin], "arcs": arcs}
     inputs = {}
     for pin in cell.inputs:

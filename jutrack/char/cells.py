@@ -27,6 +27,7 @@ class Cell:
     precharge: str = ""
     settle: float = 3e-9         # s after a measured ramp
     setup: float = 0.6e-9        # s after an unmeasured step
+    evaluates: tuple = ()        # (Liberty text, python function): data states in which V switches a data output
 
     def levels(self, steps):
         state = {pin: 0 for pin in self.inputs}
@@ -36,6 +37,11 @@ class Cell:
 
     def evaluate(self, state):
         return {pin: int(bool(fn(state))) for pin, (_, fn) in self.outputs.items()}
+
+    def power_when(self, related, evaluating):
+        """Condition of a validity pin's power group, by whether a data output switches with S_V."""
+        other = {"A_V": "B_V", "B_V": "A_V"}[related]
+        return f"{other} & ({self.evaluates[0]})" if evaluating else f"{other} & !({self.evaluates[0]})"
 
 
 def inverter(name):
@@ -51,15 +57,18 @@ def valid(s):
 def bsttl_nand2():
     true = ("A_V & B_V & (A_T & B_F | A_F & B_T | A_F & B_F)",
             lambda s: valid(s) and (s["A_T"] and s["B_F"] or s["A_F"] and s["B_T"] or s["A_F"] and s["B_F"]))
-    return triple_nand2("JU_BSTTL_NAND2_X1", true)
+    evaluates = ("(A_T | A_F) & (B_T | B_F)",
+                 lambda s: (s["A_T"] or s["A_F"]) and (s["B_T"] or s["B_F"]))
+    return triple_nand2("JU_BSTTL_NAND2_X1", true, evaluates)
 
 
 def sttl_nand2():
     true = ("A_V & B_V & (A_F | B_F)", lambda s: valid(s) and (s["A_F"] or s["B_F"]))
-    return triple_nand2("JU_STTL_NAND2_X1", true)
+    evaluates = ("A_F | B_F | A_T & B_T", lambda s: s["A_F"] or s["B_F"] or s["A_T"] and s["B_T"])
+    return triple_nand2("JU_STTL_NAND2_X1", true, evaluates)
 
 
-def triple_nand2(name, true):
+def triple_nand2(name, true, evaluates):
     """Triple-track NAND2 whose S_T is the function true, as (Liberty text, python)."""
     outputs = {
         "S_T": true,
@@ -75,6 +84,9 @@ def triple_nand2(name, true):
             steps = data + [(other, 1), (pin, 1), (pin, 0)]
             side = f"{'A_T' if a else 'A_F'} & {'B_T' if b else 'B_F'} & {other}"
             events.append(Event(f"{pin}_{a}{b}", steps, [3, 4], side))
+        # no data rail set: S_V switches alone, which its power groups book apart
+        events.append(Event(f"{pin}_none", [(other, 1), (pin, 1), (pin, 0)], [1, 2],
+                            f"!A_T & !A_F & !B_T & !B_F & {other}"))
     # data arcs: both validity inputs high and the other input's rail set, then this rail rises
     for pin in ("A_T", "A_F", "B_T", "B_F"):
         for other in (("B_T", "B_F") if pin[0] == "A" else ("A_T", "A_F")):
@@ -86,7 +98,7 @@ def triple_nand2(name, true):
     return Cell(name, ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V"], outputs,
                 {pin: TRIPLE_LOADS for pin in outputs}, events,
                 data_pins=("A_T", "A_F", "B_T", "B_F"), leakage=leakage,
-                precharge="!(A_V & B_V)", settle=1.5e-9, setup=0.7e-9)
+                precharge="!(A_V & B_V)", settle=1.5e-9, setup=0.7e-9, evaluates=evaluates)
 
 
 def tap():

@@ -100,18 +100,20 @@ def write(path, name, vdd, temp, cells):
                 out.append(f"        timing_type : {arc['type']};")
                 for direction in ("rise", "fall"):
                     if direction in arc["tables"]:
-                        delay, slew, _ = arc["tables"][direction]
+                        delay, slew = arc["tables"][direction]
                         table(out, f"cell_{direction}", "delay_5x5", spec["loads"], delay, 8)
                         table(out, f"{direction}_transition", "delay_5x5", spec["loads"], slew, 8)
                 out.append("      }")
             for arc in spec["arcs"]:
-                out.append("      internal_power () {")
-                out.append(f'        related_pin : "{arc["related"]}";')
-                for direction in ("rise", "fall"):
-                    if direction in arc["tables"]:
-                        table(out, f"{direction}_power", "energy_5x5", spec["loads"],
-                              arc["tables"][direction][2], 8)
-                out.append("      }")
+                for when, energy in sorted(arc["power"].items()):
+                    out.append("      internal_power () {")
+                    out.append(f'        related_pin : "{arc["related"]}";')
+                    if when:
+                        out.append(f'        when : "{when}";')
+                    for direction in ("rise", "fall"):
+                        if direction in energy:
+                            table(out, f"{direction}_power", "energy_5x5", spec["loads"], energy[direction], 8)
+                    out.append("      }")
             out.append("    }")
         out.append("  }")
     out.append("}")
