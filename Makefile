@@ -33,7 +33,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 CELL_LEFS := build/lef/jutrack_site.lef $(CELLS:%=build/lef/%.lef)
 # cells without guard strips, which need JU_TAP within the tap distance
 TAPLESS :=
-LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/common.py jutrack/layout/assemble.py \
+LAYOUT_SOURCES := jutrack/template.py $(wildcard jutrack/pcells/*.py) jutrack/layout/assemble.py \
   jutrack/layout/draw.py jutrack/layout/tripletrack.py
 
 .PHONY: library layouts views block test signoff check clean
@@ -82,15 +82,17 @@ build/verilog/%.v: $(TYPICAL) jutrack/views/verilog.py jutrack/char/cells.py
 # CELLWALL, every row cell in one placed and routed block
 block: build/block/cellwall.odb build/block/cellwall.gds
 
-build/block/cellwall.odb: block/flow.tcl block/cellwall/cellwall.v block/cellwall/network.py $(CELL_LEFS) $(TYPICAL)
+build/block/cellwall.odb: block/flow.tcl block/cellwall/cellwall.v block/cellwall/network.py jutrack/template.py \
+  $(CELL_LEFS) $(TYPICAL)
 	@mkdir -p $(@D)
 	start=$$SECONDS
 	core=$$($(PYTHON) block/cellwall/network.py --core $(CELL_LEFS))
 	eval "$$core"
+	template=$$($(PYTHON) block/cellwall/network.py --template)
 	echo "cellwall: core $$CORE_W x $$CORE_H um, utilisation $$UTILISATION"
-	DESIGN=cellwall NETLIST=block/cellwall/cellwall.v LEFS="$(CELL_LEFS)" LIB=$(TYPICAL) TAPLESS="$(TAPLESS)" \
-	  OUT=$(@D) CORE_W=$$CORE_W CORE_H=$$CORE_H $(OPENROAD) -no_init -exit block/flow.tcl > $(@D)/flow.log 2>&1 \
-	  || { tail -5 $(@D)/flow.log; exit 1; }
+	env $$template DESIGN=cellwall NETLIST=block/cellwall/cellwall.v LEFS="$(CELL_LEFS)" LIB=$(TYPICAL) \
+	  TAPLESS="$(TAPLESS)" OUT=$(@D) CORE_W=$$CORE_W CORE_H=$$CORE_H $(OPENROAD) -no_init -exit block/flow.tcl \
+	  > $(@D)/flow.log 2>&1 || { tail -5 $(@D)/flow.log; exit 1; }
 	grep "^flow:" $(@D)/flow.log
 	echo "step place and route: $$((SECONDS - start)) s"
 

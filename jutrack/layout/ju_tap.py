@@ -1,4 +1,4 @@
-from jutrack.layout.common import new_cell
+from jutrack.layout.draw import new_cell
 
 SITES = 2      # one site leaves the ptap1 pSD below pSD.k
 

@@ -2,8 +2,7 @@ import json
 from types import SimpleNamespace
 
 from jutrack import template as tp
-from jutrack.layout.common import new_cell
-from jutrack.layout.draw import Draw, M2_WIDTH, on_track
+from jutrack.layout.draw import Draw, M2_WIDTH, new_cell, on_track
 from jutrack.pcells.chain import END
 from jutrack.pcells.devices import ENDCAP
 from jutrack.pcells.latch import latch_chains
