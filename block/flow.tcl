@@ -1,5 +1,6 @@
 # Place and route of one block on JuSite rows. Settings come from the environment:
-# DESIGN, NETLIST, LEFS, LIB, OUT, CORE_W, CORE_H, and TAPLESS, the masters without guard strips.
+# DESIGN, NETLIST, LEFS, LIB, OUT, CORE_W, CORE_H, TAPLESS (the masters without guard
+# strips) and the template's values, which jutrack.template.flow_settings() gives.
 
 proc fail {message} {
   puts stderr "flow: $message"
@@ -16,6 +17,10 @@ proc setting {name {default ""}} {
   return $default
 }
 
+proc multiple {value pitch} {
+  expr {[ord::microns_to_dbu $value] % [ord::microns_to_dbu $pitch] == 0}
+}
+
 set design [setting DESIGN]
 set netlist [setting NETLIST]
 set lefs [setting LEFS]
@@ -26,15 +31,16 @@ set core_h [setting CORE_H]
 set tapless [setting TAPLESS none]
 set tech_lef [setting TECH_LEF $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
 
-# TEMPLATE, as in jutrack/template.py
-set site JuSite
-set row_h 5.04
-set m1_pitch 0.42
-set m2_pitch 0.48
-set m2_offset 0.24
-set margin_x 6.72                     ;# a multiple of the Metal2 pitch
-set margin_y 10.08                    ;# a multiple of the row height and the Metal1 pitch
-set tap_distance 25
+# TEMPLATE
+set site [setting SITE_NAME]
+set row_h [setting SITE_HEIGHT]
+set m1_pitch [setting M1_TRACK_PITCH]
+set m2_pitch [setting M2_TRACK_PITCH]
+set m2_offset [setting M2_TRACK_OFFSET]
+set rail_w [setting RAIL_WIDTH]
+set tap_distance [setting TAP_MAX_SPACING]
+set margin_x [setting MARGIN_X]
+set margin_y [setting MARGIN_Y]
 
 # READ
 foreach file [concat [list $tech_lef] $lefs [list $lib $netlist]] {
@@ -56,6 +62,27 @@ foreach inst [$block getInsts] {
   if {[[$inst getMaster] getSite] eq "NULL"} {
     fail "[$inst getName] is a [[$inst getMaster] getName], which has no site"
   }
+}
+
+# SITE AND MARGINS AGAINST THE TEMPLATE
+set db [ord::get_db]
+set site_obj NULL
+foreach library [$db getLibs] {
+  if {[$library findSite $site] ne "NULL"} {
+    set site_obj [$library findSite $site]
+  }
+}
+if {$site_obj eq "NULL"} {
+  fail "no site $site in the LEFs"
+}
+if {[$site_obj getHeight] != [ord::microns_to_dbu $row_h]} {
+  fail "$site is [ord::dbu_to_microns [$site_obj getHeight]] um high in the LEFs, SITE_HEIGHT is $row_h"
+}
+if {![multiple $margin_x $m2_pitch]} {
+  fail "MARGIN_X $margin_x is not a multiple of the Metal2 pitch $m2_pitch"
+}
+if {![multiple $margin_y $row_h] || ![multiple $margin_y $m1_pitch]} {
+  fail "MARGIN_Y $margin_y is not a multiple of the row height $row_h and the Metal1 pitch $m1_pitch"
 }
 
 # FLOORPLAN AND TRACKS
@@ -97,24 +124,42 @@ puts "flow: $taps JU_TAP placed, tapless cells [expr {$needs_taps ? "present" : 
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS
-define_pdn_grid -name grid -voltage_domains CORE
-add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 12.0 -offset 3.0
-add_pdn_connect -grid grid -layers {Metal1 Metal4}
-pdngen
+if {[catch {
+  set_voltage_domain -name CORE -power VDD -ground VSS
+  define_pdn_grid -name grid -voltage_domains CORE
+  add_pdn_stripe -grid grid -layer Metal1 -width $rail_w -followpins
+  add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 12.0 -offset 3.0
+  add_pdn_connect -grid grid -layers {Metal1 Metal4}
+  pdngen
+} message]} {
+  fail "power grid: $message"
+}
 
 # PLACE
 place_pins -hor_layers Metal3 -ver_layers Metal2
 if {[catch {global_placement -density 0.6} message]} {
   fail "global placement failed: $message"
 }
+
+# DETAILED PLACEMENT
+# detailed_placement refuses a gap of one site unless some master is one site wide, and
+# the library has none until JU_FILL1 is built, so a row with exactly one spare site would
+# fail. Such a gap is legal in our rows (the NWells of both neighbours meet across it), so
+# an empty spacer of one site is declared for the placer and destroyed before writing.
+set spacer_lib [odb::dbLib_create $db flow_spacer [$db getTech]]
+set spacer [odb::dbMaster_create $spacer_lib FLOW_SPACER1]
+$spacer setType CORE_SPACER
+$spacer setWidth [$site_obj getWidth]
+$spacer setHeight [$site_obj getHeight]
+$spacer setSite $site_obj
+$spacer setFrozen
 if {[catch {detailed_placement} message]} {
   fail "cells left unplaced: $message"
 }
 if {[catch {check_placement -verbose} message]} {
   fail "illegal placement: $message"
 }
+odb::dbLib_destroy $spacer_lib
 foreach inst [$block getInsts] {
   if {![$inst isPlaced]} {
     fail "[$inst getName] is left unplaced"
@@ -125,7 +170,7 @@ foreach inst [$block getInsts] {
 # A gap of two sites leaves 0.48 um between the NWells of its neighbours, under NW.b.
 # Until JU_FILL1 and JU_FILL4 exist, JU_TAP (two sites) fills every gap of two sites or
 # more, and an odd gap keeps one free site, across which both NWells already meet.
-set tap_master [[ord::get_db] findMaster JU_TAP]
+set tap_master [$db findMaster JU_TAP]
 set tap_w [$tap_master getWidth]
 set fills 0
 foreach row [$block getRows] {

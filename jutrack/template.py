@@ -137,6 +137,22 @@ def cell_width(sites):
     return sites * SITE_WIDTH
 
 
+def flow_settings():
+    """Template values that block/flow.tcl reads from its environment, as strings, lengths in um."""
+    values = {
+        "SITE_NAME": SITE_NAME,
+        "SITE_HEIGHT": SITE_HEIGHT,
+        "M1_TRACK_PITCH": M1_TRACK_PITCH,
+        "M2_TRACK_PITCH": M2_TRACK_PITCH,
+        "M2_TRACK_OFFSET": M2_TRACK_OFFSET,
+        "RAIL_WIDTH": RAIL_WIDTH,
+        "TAP_MAX_SPACING": TAP_MAX_SPACING,
+        "MARGIN_X": 14 * M2_TRACK_PITCH,    # Metal2 tracks
+        "MARGIN_Y": 2 * SITE_HEIGHT,        # rows, also Metal1 tracks
+    }
+    return {name: value if isinstance(value, str) else f"{value:g}" for name, value in values.items()}
+
+
 # RULE CHECK OF THE TEMPLATE VALUES
 
 AREA_RULES = {"Act.d", "M1.d", "M2.d", "pSD.k"}

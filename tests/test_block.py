@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from jutrack import template as tp
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block" / "cellwall"))
 import network  # noqa: E402
 
@@ -16,12 +18,14 @@ WALL = "block/cellwall/cellwall.v"
 
 
 def flow(tmp_path, **settings):
+    """Runs the flow with the template's settings and these; a setting of None is left out."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     openroad = shutil.which("openroad")
     assert openroad, "openroad is needed for this test"
-    env = {**os.environ, "DESIGN": "cellwall", "NETLIST": WALL, "LEFS": LEFS,
+    env = {**os.environ, **tp.flow_settings(), "DESIGN": "cellwall", "NETLIST": WALL, "LEFS": LEFS,
            "LIB": "liberty/jutrack_tt_1p20V_25C.lib", "OUT": str(tmp_path),
            "CORE_W": "34.56", "CORE_H": "20.16", **settings}
+    env = {name: value for name, value in env.items() if value is not None}
     result = subprocess.run([openroad, "-no_init", "-exit", "block/flow.tcl"], env=env,
                             capture_output=True, text=True, timeout=600)
     return result.returncode, result.stdout + result.stderr
@@ -44,6 +48,73 @@ def test_cell_left_unplaced_stops_the_flow(tmp_path):
     status, log = flow(tmp_path, NETLIST="tests/cases/cellwall_one_nand2.v", CORE_W="25.92", CORE_H="15.12")
     assert status != 0
     assert "flow: cells left unplaced" in log
+
+
+# ONE ROW
+
+def row_sites(*masters):
+    """Sites of these masters side by side between the two JU_TAP endcaps of a row."""
+    sizes = network.macro_sizes(LEFS.split())
+    width = sum(sizes[master][0] for master in masters) + 2 * sizes["JU_TAP"][0]
+    return round(width / tp.SITE_WIDTH)
+
+
+def one_row(netlist, sites):
+    return {"NETLIST": netlist, "CORE_W": f"{sites * tp.SITE_WIDTH:.2f}", "CORE_H": f"{tp.SITE_HEIGHT:.2f}"}
+
+
+@pytest.mark.parametrize("spare", [0, 1])
+def test_nand2_places_in_the_narrowest_row(tmp_path, spare):
+    """52 + 2 + 2 sites, and one more, which leaves a one-site gap beside the NAND2."""
+    sites = row_sites(network.NAND2) + spare
+    status, log = flow(tmp_path, **one_row("tests/cases/cellwall_nand2_alone.v", sites))
+    assert status == 0, log[-2000:]
+    assert f"Added 1 rows of {sites} site" in log
+    placed = r"^\s*-\s+nand2\s+JU_BSTTL_NAND2_X1\s+\+\s+PLACED"
+    assert re.search(placed, (tmp_path / "cellwall.def").read_text(), re.M)
+
+
+def test_row_one_site_short_of_the_nand2_stops_the_flow(tmp_path):
+    """51 free sites between the endcaps, so global placement finds the row over 100 %."""
+    sites = row_sites(network.NAND2) - 1
+    status, log = flow(tmp_path, **one_row("tests/cases/cellwall_nand2_alone.v", sites))
+    assert status != 0
+    assert "flow: global placement failed: GPL-0301" in log
+
+
+def test_core_too_narrow_for_the_straps_stops_the_flow(tmp_path):
+    """21 sites hold both inverters (3 + 3 + 2 + 2) but not the first pair of Metal4 straps."""
+    status, log = flow(tmp_path, **one_row("tests/cases/cellwall_inverters.v", 21))
+    assert status != 0
+    assert "flow: power grid:" in log
+
+
+def test_core_of_22_sites_takes_the_straps(tmp_path):
+    status, log = flow(tmp_path, **one_row("tests/cases/cellwall_inverters.v", 22))
+    assert status == 0, log[-2000:]
+
+
+# TEMPLATE SETTINGS
+
+@pytest.mark.parametrize("name", sorted(tp.flow_settings()))
+def test_missing_template_setting_stops_the_flow(tmp_path, name):
+    status, log = flow(tmp_path, **{name: None})
+    assert status != 0
+    assert f"flow: {name} is not set" in log
+
+
+def test_margin_off_the_metal2_tracks_stops_the_flow(tmp_path):
+    margin = float(tp.flow_settings()["MARGIN_X"]) + tp.M2_TRACK_PITCH / 2
+    status, log = flow(tmp_path, MARGIN_X=f"{margin:g}")
+    assert status != 0
+    assert "is not a multiple of the Metal2 pitch" in log
+
+
+def test_margin_on_the_metal1_tracks_but_off_the_rows_stops_the_flow(tmp_path):
+    margin = float(tp.flow_settings()["MARGIN_Y"]) + tp.M1_TRACK_PITCH
+    status, log = flow(tmp_path, MARGIN_Y=f"{margin:g}")
+    assert status != 0
+    assert "is not a multiple of the row height" in log
 
 
 def test_cellwall_uses_every_row_cell_with_a_layout():

@@ -1,4 +1,4 @@
-"""Writes cellwall.v, or prints the core that gives the block its utilisation."""
+"""Writes cellwall.v, or prints the block's core or the template's flow settings."""
 import argparse
 import random
 import re
@@ -102,10 +102,14 @@ def main(argv):
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--out")
     parser.add_argument("--core", nargs="+", metavar="LEF", help="print CORE_W and CORE_H for these LEFs")
+    parser.add_argument("--template", action="store_true", help="print the template settings of block/flow.tcl")
     parser.add_argument("--netlist", default="block/cellwall/cellwall.v")
     parser.add_argument("--utilisation", type=float, default=0.65)
     parser.add_argument("--rows", type=int, default=6)
     args = parser.parse_args(argv)
+    if args.template:
+        print(" ".join(f"{name}={value}" for name, value in tp.flow_settings().items()))
+        return 0
     if args.core:
         try:
             width, height, reached = core(args.netlist, args.core, args.utilisation, args.rows)
