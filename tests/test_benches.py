@@ -1,3 +1,4 @@
+import math
 import tomllib
 
 import pytest
@@ -217,4 +218,80 @@ def test_hold_just_past_the_locked_bound(tmp_path, capsys, dip, held):
 
 def test_missing_n1_trace_fails_the_bench(tmp_path, capsys):
     status, values = hold_droops(tmp_path, capsys, keeper_stub(tmp_path, drop="bn1"))
+    assert status == 1 and not values
+
+
+# KEEPER HOLD ON A STUB WHOSE n1 DIPS FOR 0.3 ns HALFWAY THROUGH THE HOLD
+
+HOLD_STUB = "tests/cases/stub_hold.spice"
+LATE = 500e-9
+
+
+def hold_stub(tmp_path, dip=0.3, at=LATE, slow=0, drop=None):
+    text = open(HOLD_STUB).read().replace("dip=0.3 at=500n slow=0", f"dip={dip} at={at:.6g} slow={slow}")
+    if drop is not None:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n"
+    path = tmp_path / "hold.spice"
+    path.write_text(text)
+    return path
+
+
+def stub_droop(tmp_path, name, values, body):
+    """Droop of n1 in % of VDD from a plain transient of the hold stub."""
+    deck = (f"* {name} of the hold stub\n{spice.header('tt', VDD, 25)}.include {tmp_path.cwd() / HOLD_STUB}\n"
+            f"xdut A_T A_F A_V B_T B_F B_V S_T S_F S_V VDD VSS JU_BSTTL_NAND2_X1 {values}\n"
+            "vvdd VDD 0 1.2\nvvss VSS 0 0\nvat A_T 0 1.2\nvaf A_F 0 0\nvbt B_T 0 0\nvbf B_F 0 1.2\n"
+            f"{body}\n.meas tran low min v(xdut.n1)\n.end\n")
+    low = spice.run(deck, tmp_path / name, name)["low"][0]
+    return 100.0 * (VDD - low) / VDD
+
+
+def early_droop_depth(tmp_path, dip, slow):
+    """V rises at 0.8 ns as in a hold (1, 0), 1 ps step over the first 10 ns."""
+    body = ("vav A_V 0 pwl(0 0 0.6n 0 0.65n 1.2)\nvbv B_V 0 pwl(0 0 0.8n 0 0.85n 1.2)\n"
+            ".tran 1p 10n 0 1p")
+    return stub_droop(tmp_path, "early", f"dip={dip} at={LATE:g} slow={slow}", body)
+
+
+def late_dip_depth(tmp_path, dip, at=LATE, slow=0):
+    """V held high, clock and vs set to their levels 1 ns before the dip, 1 ps step over 3 ns."""
+    start = at - 1e-9
+    body = ("vav A_V 0 1.2\nvbv B_V 0 1.2\n"
+            f".ic v(xdut.clock)={12 * (1 - math.exp(-start / 12e-6)):.9g} "
+            f"v(xdut.vs)={1.2 * (1 - math.exp(-start / 100e-9)):.9g}\n"
+            ".tran 1p 3n 0 1p")
+    return stub_droop(tmp_path, "late", f"dip={dip} at={at:.6g} slow={slow}", body)
+
+
+@pytest.mark.parametrize("shift_ps", [0, 250, 500, 750])
+def test_late_dip_is_read_at_its_full_depth(tmp_path, capsys, shift_ps):
+    at = LATE + shift_ps * 1e-12
+    depth = late_dip_depth(tmp_path, 0.3, at)
+    assert depth > 28
+    status, values = hold_droops(tmp_path, capsys, hold_stub(tmp_path, at=at))
+    assert status == 0
+    assert values == pytest.approx([depth, depth], rel=0.02)
+
+
+@pytest.mark.parametrize("dip,held", [(0.1066, False), (0.1025, True)])
+def test_late_dip_just_past_the_locked_bound(tmp_path, capsys, dip, held):
+    limits = tomllib.loads(open("signoff/jutrack.limits.toml").read())
+    bound = next(row["max"] for row in limits["spec"] if row["name"] == "keeper_hold")
+    depth = late_dip_depth(tmp_path, dip)
+    assert (depth <= bound) is held and abs(depth - bound) < 0.3
+    status, values = hold_droops(tmp_path, capsys, hold_stub(tmp_path, dip=dip))
+    assert status == 0 and len(values) == 2
+    assert all(value <= bound for value in values) is held
+
+
+@pytest.mark.parametrize("slow,dip", [(0.3, 0.2), (0.2, 0.3)])
+def test_hold_takes_the_deeper_of_an_early_droop_and_a_late_dip(tmp_path, capsys, slow, dip):
+    deepest = max(early_droop_depth(tmp_path, dip, slow), late_dip_depth(tmp_path, dip, slow=slow))
+    status, values = hold_droops(tmp_path, capsys, hold_stub(tmp_path, dip=dip, slow=slow))
+    assert status == 0
+    assert values == pytest.approx([deepest, deepest], rel=0.02)
+
+
+def test_hold_stub_without_its_ends_fails_the_bench(tmp_path, capsys):
+    status, values = hold_droops(tmp_path, capsys, hold_stub(tmp_path, drop=".ends"))
     assert status == 1 and not values

@@ -9,6 +9,7 @@ from jutrack.char.cells import SLEWS, Cell, Event
 from jutrack.spice import subckt_ports
 
 RC = "tests/cases/char_rc.spice"
+LEAK = "tests/cases/char_leak.spice"
 VDD = 1.2
 
 
@@ -45,6 +46,16 @@ def test_rc_energy_and_input_charge_against_cv(tmp_path):
         _, _, energy = arcs[("A", "rise", "Y", "rise")][k]
         # no supply current, so the internal energy is minus the load's CV2
         assert energy == pytest.approx(-load * VDD * VDD, rel=0.02)
+
+
+@pytest.mark.parametrize("level,microwatts", [(0, 12.0), (1, 13.2)])
+def test_leakage_deck_supplies_the_vdd_port_alone(tmp_path, level, microwatts):
+    cell = Cell("JU_LEAK", ["A"], {"Y": ("A", lambda s: s["A"])}, {"Y": []})
+    head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / LEAK}\n"
+    text = decks.leakage_deck(cell, subckt_ports(LEAK, "JU_LEAK"), {"A": level}, head, VDD,
+                              cell.evaluate({"A": level}))
+    found = spice.run(text, tmp_path, "leak")
+    assert measure.get(found, "leak") == pytest.approx(microwatts * 1e-6, rel=0.001)
 
 
 def test_slowest_side_state_in_both_orders():

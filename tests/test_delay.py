@@ -92,6 +92,24 @@ def test_worst_data_output_in_both_orders():
     assert delay.worst({"s_f": 310.0, "s_t": 320.0}) == ("s_t", 320.0)
 
 
+def test_pulse_ramps_forward_from_its_stated_times():
+    points = delay.pulse(1e-9, 6e-9, 1.2)
+    times = [t for t, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[1:] == [(1e-9, 0), (1e-9 + delay.EDGE, 1.2), (6e-9, 1.2), (6e-9 + delay.EDGE, 0)]
+
+
+def test_every_source_of_the_deck_runs_forward():
+    ports = ["A_T", "A_F", "A_V", "B_T", "B_F", "B_V", "S_T", "S_F", "S_V", "VDD", "VSS"]
+    kit = {tag: (f"{STUB}/{cell}.spice", ["A", "B", "X", "VDD", "VSS"]) for tag, (cell, _) in delay.KIT_GATES.items()}
+    text = delay.deck("* head", 1.2, {tag: ports for tag in delay.CELLS}, kit)
+    sources = [line for line in text.splitlines() if "pwl(" in line]
+    assert len(sources) == 3 * len(delay.CELLS) + len(delay.KIT_GATES)
+    for line in sources:
+        times = [float(value) for value in line[line.index("pwl(") + 4:-1].split()[::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), line
+
+
 def test_missing_measurement_fails():
     kit = [f"{tag}_{side}_{edge}_{point}" for tag in delay.KIT_GATES for side in ("in", "out")
            for edge in ("rise", "fall") for point in ("d", "lo", "hi")]

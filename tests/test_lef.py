@@ -185,3 +185,18 @@ def test_label_on_the_stub_of_a_pin_fails(tmp_path):
     layout.write(gds)
     with pytest.raises(lef.LefError, match="pin Y at x = .* is off the Metal2 tracks"):
         lef.abstract(gds, NAME, SCHEMATIC)
+
+
+def test_label_on_a_sliver_of_metal2_fails(tmp_path):
+    gds = make_gds(tmp_path / "sliver.gds", pins={"A": (tp.m2_track(0), tp.M2_PIN_WIDTH)})
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(NAME)
+    # an off-angle triangle of half a square dbu, which decomposes into no piece at all
+    x, y = tp.dbu(tp.m2_track(2)), tp.dbu(2.52)
+    sliver = db.Polygon([db.Point(x, y), db.Point(x - 5, y + 9), db.Point(x - 6, y + 11)])
+    cell.shapes(layer(layout, "Metal2")).insert(sliver)
+    cell.shapes(layer(layout, "Metal2.text")).insert(db.Text("Y", db.Trans(x, y)))
+    layout.write(gds)
+    with pytest.raises(lef.LefError, match="pin Y has no piece under its label"):
+        lef.abstract(gds, NAME, SCHEMATIC)

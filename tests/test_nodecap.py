@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -10,6 +11,7 @@ RC = "tests/cases/nodecap_rc.spice"
 HAND = "tests/cases/nodecap_hand.spice"
 GARBLED = "tests/cases/nodecap_garbled.spice"
 NO_N2 = "tests/cases/caps_no_n2.spice"
+JUNCTION = "tests/cases/nodecap_junction.spice"
 VDD = 1.2
 EPS0 = 8.8541878128e-12
 UNIT = 1e-6                 # PSP's reference length and width, LEN and WEN
@@ -27,13 +29,27 @@ def rc(tmp_path_factory):
 
 def test_conduction_is_taken_out(rc):
     found, value = rc["NODECAP_RC"]
-    assert value == pytest.approx(5e-15, rel=0.01)
+    assert value * 1e15 == pytest.approx(5.0, rel=0.01)
     # the ramp alone sees the resistor's charge on top, as much again
-    assert -found["qramp"][-1] / VDD == pytest.approx(10e-15, rel=0.02)
+    assert -found["qramp"][-1] / VDD * 1e15 == pytest.approx(10.0, rel=0.02)
 
 
 def test_doubled_capacitor_gives_twice_the_value(rc):
     assert rc["NODECAP_RC2"][1] / rc["NODECAP_RC"][1] == pytest.approx(2.0, rel=0.01)
+
+
+def step_junction_ff(swing):
+    """Whole-node capacitance in fF of the junction case over a reverse swing."""
+    cjo, vj = 5.0, 0.7
+    return 2 * cjo * vj * (math.sqrt(1 + swing / vj) - 1) / swing
+
+
+def test_default_supply_reads_a_junction_at_1v2(tmp_path):
+    # the junction's capacitance falls with bias, so each supply gives its own value
+    default = nodecap.measure(JUNCTION, "NODECAP_JUNCTION", "n1", tmp_path / "default")
+    double = nodecap.measure(JUNCTION, "NODECAP_JUNCTION", "n1", tmp_path / "double", vdd=2.4)
+    assert default * 1e15 == pytest.approx(step_junction_ff(1.2), rel=0.01)
+    assert double * 1e15 == pytest.approx(step_junction_ff(2.4), rel=0.01)
 
 
 # MODEL PARAMETERS FROM THE KIT
@@ -117,7 +133,7 @@ def test_hand_sum_of_drains_gates_and_wire(tmp_path):
     measured = nodecap.whole_node(HAND, "NODECAP_HAND", ["n1"], tmp_path)["n1"]
     # 25 %: the hand sum leaves out the bias dependence of the overlaps and the pmos in
     # saturation (7 % low at tt), while a factor of 2 in the measurement lands far outside
-    assert measured == pytest.approx(hand, rel=0.25)
+    assert measured * 1e15 == pytest.approx(hand * 1e15, rel=0.25)
 
 
 # FAILURES

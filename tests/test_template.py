@@ -36,6 +36,12 @@ EXACT = {
     "M2_PIN_LENGTH": tp.RULES["M2.d"] / tp.M2_PIN_WIDTH - STEP,
 }
 
+# gate ends against the tap strips: value, its Gat.d limit, direction that breaks the rule
+GATE_ENDS = [
+    ("PMOS_TOP", tp.VDD_Y - tp.TAP_WIDTH / 2 - tp.RULES["Gat.d"] - tp.RULES["Gat.c"], +1),
+    ("NMOS_BOTTOM", tp.VSS_Y + tp.TAP_WIDTH / 2 + tp.RULES["Gat.d"] + tp.RULES["Gat.c"], -1),
+]
+
 
 def test_template_meets_kit_rules():
     assert tp.check() == []
@@ -50,6 +56,12 @@ def test_value_just_past_limit_fails(name, sense, rule):
 @pytest.mark.parametrize("name,sense,rule", [row for row in PAST_LIMIT if row[1] is not None])
 def test_value_at_limit_holds_the_rule(name, sense, rule):
     assert rule not in tp.check(**{name: getattr(tp, name) - sense * STEP})
+
+
+@pytest.mark.parametrize("name,limit,sense", GATE_ENDS)
+def test_gate_end_at_gat_d_from_the_tap(name, limit, sense):
+    assert "Gat.d" not in tp.check(**{name: limit})
+    assert "Gat.d" in tp.check(**{name: limit + sense * STEP})
 
 
 def test_tap_spacing_past_latch_up_rule():

@@ -6,6 +6,11 @@ from jutrack.benches.protocol import DATA_LOAD, Cycle, instance, setup, sources,
 CELL = "JU_BSTTL_NAND2_X1"
 HOLD = 1e-6
 FORCE = "rforce"
+# The holds run at a tight truncation tolerance (ngspice's default is 7). A dip that the circuit
+# makes by itself has no source corner to place a time point on, and at the default a 0.3 ns dip
+# of n1 between two 1 ns steps read at half its depth. At 0.005 it reads within 1.2 % of a 1 ps
+# transient wherever it falls, for about a fifth more CPU time than the default.
+HOLD_TRTOL = 0.005
 
 
 def cycles():
@@ -17,9 +22,8 @@ def cycles():
 
 def deck(head, vdd):
     writes, holds = cycles()
-    runs = writes + holds
-    stimulus, stop = sources(runs, vdd)
-    write_stop = sum(cycle.period for cycle in writes)
+    stimulus, write_stop = sources(writes, vdd)
+    hold_stimulus, hold_stop = sources(holds, vdd)
     half = vdd / 2
     lines = [f"* keeper of {CELL}", head, instance(CELL), stimulus,
              f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}",
@@ -33,22 +37,30 @@ def deck(head, vdd):
              "set threshold = $&threshold",
              f"alter {FORCE} 1e12",
              *(f"alter v{pin} dc=0" for pin in ("A_T", "B_T", "A_V", "B_V")),
-             # write and release on a fine step, the holds on a coarse one
+             # write and release on a fine step
              f"tran 5p {write_stop:g} 0 10p"]
-    for k, (cycle, start) in enumerate(zip(runs, starts(runs))):
+    for k, (cycle, start) in enumerate(zip(writes, starts(writes))):
         begin = start + cycle.last_valid
         end = start + cycle.precharge
-        if k == len(writes):
-            lines.append(f"tran 10p {stop:g} 0 1n")
         lines.append(f"meas tran vrise{k} when v(xdut.v)={half} rise=1 from={begin:g}")
-        if k < len(writes):
-            lines.append(f"meas tran vfall{k} when v(xdut.v)={half} fall=1 from={end:g}")
-            lines.append(f"meas tran write{k} when v(xdut.n2)=$threshold fall=1 from={begin:g}")
-            lines.append(f"meas tran release{k} when v(xdut.n2)=$threshold rise=1 from={end:g}")
-        else:
-            lines.append(f"meas tran held{k} min v(xdut.n1) from={begin:g} to={end:g}")
+        lines.append(f"meas tran vfall{k} when v(xdut.v)={half} fall=1 from={end:g}")
+        lines.append(f"meas tran write{k} when v(xdut.n2)=$threshold fall=1 from={begin:g}")
+        lines.append(f"meas tran release{k} when v(xdut.n2)=$threshold rise=1 from={end:g}")
+
+    # HOLDS
+    # The holds get a run of their own from the precharged state, so that the tight tolerance
+    # does not step through the writes again.
+    for line in hold_stimulus.splitlines():
+        source, body = line.split()[0], line[line.index("pwl(") + 4:-1]
+        lines.append(f"alter @{source}[pwl] = [ {body} ]")
+    lines += [f"option trtol={HOLD_TRTOL:g}", f"tran 10p {hold_stop:g} 0 1n"]
+    for k, (cycle, start) in enumerate(zip(holds, starts(holds)), len(writes)):
+        begin = start + cycle.last_valid
+        end = start + cycle.precharge
+        lines.append(f"meas tran vrise{k} when v(xdut.v)={half} rise=1 from={begin:g}")
+        lines.append(f"meas tran held{k} min v(xdut.n1) from={begin:g} to={end:g}")
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", len(writes), len(runs)
+    return "\n".join(lines) + "\n", len(writes), len(writes) + len(holds)
 
 
 def figures(found, writes, total, vdd):

@@ -139,7 +139,9 @@ def abstract(gds, name, schematic):
         # that must be a track-wide strip on a track.
         parts = [part.bbox() for part in
                  db.Region(shapes[0]).decompose_trapezoids_to_region(db.Polygon.TD_vtrapezoids).each()]
-        shape = next(part for part in parts if part.contains(point))
+        shape = next((part for part in parts if part.contains(point)), None)
+        if shape is None:
+            raise LefError(f"{name}: pin {net} has no piece under its label")
         centre = (shape.left + shape.right) / 2 * tp.DBU
         if not tp.on_m2_track(centre) or shape.width() != tp.dbu(tp.M2_PIN_WIDTH):
             raise LefError(f"{name}: pin {net} at x = {centre:.3f} is off the Metal2 tracks")
