@@ -53,3 +53,5 @@ S_V power groups
 ----------------
 
 S_V's power groups need an event in which S_V switches alone, so each triple-track cell has two more validity events (A_V and B_V with no data rail set), ten decks a corner. One such deck of JU_BSTTL_NAND2_X1 at tt and 80 ps took 6.35 CPU seconds against 7.85 for a validity event with data (``/usr/bin/time`` on ngspice in the deck's own folder). For both NAND2 cells at tt and ss that adds about 4.3 CPU minutes to the library step, which the budget work of the next change has to pay for.
+
+The keeper bench runs its two holds in a transient of their own at ``trtol=0.005``, so that a dip of n1 that the circuit makes between two 1 ns steps is read at its depth. On the extracted JU_BSTTL_NAND2_X1 at tt one run went from 6.56 to 7.69 CPU seconds (the least of seven to nine runs each, on a machine loaded by a parallel build). Over the 180 runs of the spec check that is about 200 CPU seconds.
