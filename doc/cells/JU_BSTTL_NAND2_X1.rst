@@ -89,15 +89,17 @@ signoff runs both benches with 30 mismatch samples at each of the six corners, a
 corner     vmargin      write        release        hold droop
 ========== ============ ============ ============== ===========
 tt         42.5 ps      60.1 ps      57.6 ps
-ss         63.5 ps      96.3 ps      87.9 ps        0.62 %
+ss         63.5 ps      96.3 ps      87.9 ps        0.35 %
 sf_cold    48.6 ps      83.6 ps      65.0 ps
-sf_hot     76.7 ps      80.9 ps      66.5 ps        0.99 %
+sf_hot     76.7 ps      80.9 ps      66.5 ps        0.42 %
 fs_cold    25.2 ps      76.8 ps      74.8 ps
-fs_hot     53.2 ps      74.9 ps      77.1 ps        0.75 %
+fs_hot     53.2 ps      74.9 ps      77.1 ps        0.43 %
 bound      >= 20 ps     <= 100 ps    <= 100 ps      <= 10 %
 ========== ============ ============ ============== ===========
 
 Every row passes. keeper_write has the least room, 3.7 ps at ss sample 14, and vmargin 5.2 ps at fs_cold sample 30.
+
+The hold column comes from the clean-clone ``.ci/run`` of commit d2d91d3, after the holds moved to a transient of their own at ``trtol=0.005``. Before that they read 0.62, 0.99 and 0.75 %. A probe deck at sf_hot (nominal, not kept in the project) with a 20 ps step cap gave 0.15 and 0.42 % for the two holds after the writes, and 0.33 and 0.42 % from the precharged operating point, against 0.17 and 0.42 % and 0.33 and 0.42 % at the tight tolerance and 0.91 and 0.99 % at ngspice's default. The default step read n1 too low, and the start from the operating point reads the first hold deeper than the start after the writes.
 
 Delay against the WDDL pair
 ---------------------------
