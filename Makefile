@@ -9,6 +9,7 @@ CELLS := JU_TAP JU_INV_X1 JU_BSTTL_NAND2_X1 JU_STTL_NAND2_X1
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
+TIME ?= /usr/bin/time
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # dual-rail NAND2 cells side by side in one capacitance table, NET:NET pairs
@@ -117,13 +118,9 @@ signoff: library
 	$(SIGNOFF) run signoff/jutrack.toml
 
 check: library block
-	@start=$$SECONDS
-	$(PYTHON) -m pytest -q tests
-	echo "step pytest: $$((SECONDS - start)) s"
-	start=$$SECONDS
+	@$(TIME) -f "step pytest: %e s, %U user and %S system CPU s" $(PYTHON) -m pytest -q tests
 	status=0
-	$(SIGNOFF) run signoff/jutrack.toml || status=$$?
-	echo "step signoff: $$((SECONDS - start)) s"
+	$(TIME) -f "step signoff: %e s, %U user and %S system CPU s" $(SIGNOFF) run signoff/jutrack.toml || status=$$?
 	exit $$status
 
 clean:

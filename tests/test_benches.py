@@ -295,3 +295,70 @@ def test_hold_takes_the_deeper_of_an_early_droop_and_a_late_dip(tmp_path, capsys
 def test_hold_stub_without_its_ends_fails_the_bench(tmp_path, capsys):
     status, values = hold_droops(tmp_path, capsys, hold_stub(tmp_path, drop=".ends"))
     assert status == 1 and not values
+
+
+# CHEAPER RUNS AGAINST THE ONES THEY REPLACE
+
+PROTOCOL_TIMING = {"evaluate": 1.8e-9, "period": 3e-9}
+
+
+def extracted_head(tmp_path):
+    return spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / NETLIST}\n"
+
+
+def test_short_vmargin_cycles_against_the_protocol_cycles(tmp_path):
+    head = extracted_head(tmp_path)
+    short = vmargin.measure(head, VDD, tmp_path / "short", charges=False)["bsttl_nand2_ps"]
+    full = vmargin.measure(head, VDD, tmp_path / "full", **PROTOCOL_TIMING)["bsttl_nand2_ps"]
+    assert vmargin.PERIOD < PROTOCOL_TIMING["period"]
+    assert len(short) == len(full) == 8
+    assert max(abs(a - b) for a, b in zip(short, full)) < 0.5
+
+
+def test_short_keeper_cycles_and_coarse_sweep_against_the_protocol_ones(tmp_path):
+    head = extracted_head(tmp_path)
+    short = keeper.measure(head, VDD, tmp_path / "short", with_holds=False)
+    full = keeper.measure(head, VDD, tmp_path / "full", with_holds=False, sweep_step=0.001, **PROTOCOL_TIMING)
+    assert keeper.SWEEP_STEP > 0.001
+    assert short["threshold_v"][0] == pytest.approx(full["threshold_v"][0], abs=0.5e-3)
+    for name in ("write_ps", "release_ps"):
+        assert len(short[name]) == len(full[name]) == 3
+        assert max(abs(a - b) for a, b in zip(short[name], full[name])) < 0.5, name
+
+
+# SAMPLED AND NOMINAL RUNS
+
+def figure_names(output):
+    return {line.split("=")[0].strip() for line in output.splitlines() if "=" in line}
+
+
+@pytest.mark.parametrize("seed,expected", [
+    ("", {"bsttl_nand2_ps", "bsttl_nand2_cin_data_ff", "bsttl_nand2_load_slack_ff"}),
+    ("7", {"bsttl_nand2_ps"}),
+])
+def test_vmargin_sample_leaves_out_the_unsampled_load_row(tmp_path, capsys, monkeypatch, seed, expected):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    status = vmargin.main(["tt", "1.2", "25", str(tmp_path), "tests/cases/stub_validity_first.spice"])
+    assert status == 0
+    assert figure_names(capsys.readouterr().out) == expected
+
+
+@pytest.mark.parametrize("seed,expected", [
+    ("", {"threshold_v", "write_ps", "release_ps", "hold_droop_pct"}),
+    ("7", {"threshold_v", "write_ps", "release_ps"}),
+])
+def test_keeper_sample_leaves_out_the_unsampled_hold_row(tmp_path, capsys, monkeypatch, seed, expected):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    status = keeper.main(["tt", "1.2", "25", str(tmp_path / "run"), str(keeper_stub(tmp_path))])
+    assert status == 0
+    assert figure_names(capsys.readouterr().out) == expected
+
+
+def test_unsampled_rows_of_the_limits_are_the_ones_a_sample_leaves_out():
+    limits = tomllib.loads(open("signoff/jutrack.limits.toml").read())
+    config = tomllib.loads(open("signoff/jutrack.toml").read())
+    rows = {row["name"]: row for row in limits["spec"] + config.get("spec", [])}
+    assert "samples" not in rows["keeper_hold"]
+    assert "samples" not in rows["vmargin_load_bsttl_nand2"] and "samples" not in rows["vmargin_load_sttl_nand2"]
+    for name in ("keeper_write", "keeper_release", "vmargin_bsttl_nand2", "vmargin_sttl_nand2"):
+        assert rows[name].get("samples", 0) > 0, name

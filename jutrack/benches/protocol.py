@@ -77,6 +77,11 @@ def starts(cycles):
     return out
 
 
+def sampled():
+    """True in a mismatch sample of signoff's spec check, whose rows are the sampled ones only."""
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
 def setup(cell, argv):
     """Header and netlist of a run: from signoff's environment, or from the arguments.
 

@@ -1,38 +1,46 @@
 import sys
 
 from jutrack import spice
-from jutrack.benches.protocol import DATA_LOAD, VALID_LOAD, WIRE, Cycle, instance, setup, sources, starts
+from jutrack.benches.protocol import DATA_LOAD, VALID_LOAD, WIRE, Cycle, instance, sampled, setup, sources, starts
 
 CELLS = {"JU_BSTTL_NAND2_X1": "bsttl_nand2_ps", "JU_STTL_NAND2_X1": "sttl_nand2_ps"}
-
-
-def cycles():
-    return [Cycle(a, b, first) for first in ("A_V", "B_V") for a in (0, 1) for b in (0, 1)]
 
 
 DATA_PINS = ("A_T", "A_F", "B_T", "B_F")
 STAGGER_B = 0.3e-9          # B rails rise after the A rails, so their coupling is charged too
 WINDOW = 0.25e-9
+# Short cycles: the margins moved by 0.03 ps at most against 1.8 ns of evaluation in 3 ns.
+# Each crossing is looked for only up to the cycle's precharge, so an S_V that has not
+# risen by then fails the run instead of reading the next cycle.
+EVALUATE = 1.0e-9
+PERIOD = 2.2e-9
 
 
-def deck(cell, head, vdd):
-    """Every cycle's crossings, and the charge that each data input draws on a rise in
-    precharge and on one in evaluation."""
-    runs = cycles()
+def cycles(evaluate=EVALUATE, period=PERIOD):
+    return [Cycle(a, b, first, evaluate=evaluate, period=period)
+            for first in ("A_V", "B_V") for a in (0, 1) for b in (0, 1)]
+
+
+def deck(cell, head, vdd, charges=True, evaluate=EVALUATE, period=PERIOD):
+    """Every cycle's crossings, and unless left out the charge that each data input draws on
+    a rise in precharge and on one in evaluation."""
+    runs = cycles(evaluate, period)
     late = [Cycle(1, 1, late_data=True, b_later=STAGGER_B), Cycle(0, 0, late_data=True, b_later=STAGGER_B)]
+    if not charges:
+        late = []
     stimulus, stop = sources(runs + late, vdd)
     lines = [f"* vmargin of {cell}", head, instance(cell), stimulus,
              f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}", f"csv S_V 0 {VALID_LOAD:g}",
              f".tran 5p {stop:g} 0 10p", ".control", "run"]
     half = vdd / 2
     for k, (cycle, start) in enumerate(zip(runs, starts(runs))):
-        begin = start + cycle.last_valid
+        begin, end = start + cycle.last_valid, start + cycle.precharge
         data = "S_F" if cycle.a and cycle.b else "S_T"
-        lines.append(f"meas tran data{k} when v({data})={half} rise=1 from={begin:g}")
-        lines.append(f"meas tran valid{k} when v(S_V)={half} rise=1 from={begin:g}")
+        lines.append(f"meas tran data{k} when v({data})={half} rise=1 from={begin:g} to={end:g}")
+        lines.append(f"meas tran valid{k} when v(S_V)={half} rise=1 from={begin:g} to={end:g}")
 
     # charge of each data input, first on its rise in precharge, then in evaluation
-    for pin in DATA_PINS:
+    for pin in DATA_PINS if charges else ():
         start = next(t for cycle, t in zip(runs, starts(runs)) if cycle.rails()[pin])
         lines.append(f"meas tran charge integ i(v{pin}) from={start + Cycle.DATA - 50e-12:g} "
                      f"to={start + Cycle.VALID - 50e-12:g}")
@@ -65,13 +73,15 @@ def load_slack(found, vdd):
     return pin * 1e15, (DATA_LOAD - 4 * pin - WIRE) * 1e15
 
 
-def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1"):
-    text, count = deck(cell, head, vdd)
+def measure(head, vdd, folder, cell="JU_BSTTL_NAND2_X1", charges=True, **timing):
+    text, count = deck(cell, head, vdd, charges, **timing)
     found = spice.run(text, folder, "vmargin")
-    figure = CELLS[cell].removesuffix("_ps")
-    pin, slack = load_slack(found, vdd)
-    return {CELLS[cell]: margins(found, count), f"{figure}_cin_data_ff": [pin],
-            f"{figure}_load_slack_ff": [slack]}
+    out = {CELLS[cell]: margins(found, count)}
+    if charges:
+        figure = CELLS[cell].removesuffix("_ps")
+        pin, slack = load_slack(found, vdd)
+        out.update({f"{figure}_cin_data_ff": [pin], f"{figure}_load_slack_ff": [slack]})
+    return out
 
 
 def main(argv):
@@ -85,7 +95,8 @@ def main(argv):
             if cell not in CELLS:
                 raise spice.SpiceError(f"no vmargin figure for {cell}")
             head, vdd, folder, _ = setup(cell, argv)
-            found.update(measure(head, vdd, folder / cell, cell))
+            # the load rows take no samples, so a mismatch run leaves the charges out
+            found.update(measure(head, vdd, folder / cell, cell, charges=not sampled()))
     except spice.SpiceError as error:
         print(f"vmargin: {error}", file=sys.stderr)
         return 1
