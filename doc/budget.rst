@@ -3,8 +3,75 @@ CI budget
 
 CI must end within 60 minutes on a two-core machine, with at least 10 minutes to spare. The characterisation dominates, so its cost is set from a pilot rather than estimated.
 
-Pilot
------
+Cost model
+----------
+
+The plan's budget for the first release is 80 CPU minutes for the steps that run in parallel and 8 minutes of wall time for those that run on one core. With a quarter for the spread between runs that is 60 minutes on two cores. The table gives the cost of each unit of our own, measured in this change on the eight-core machine with ``/usr/bin/time``, beside the plan's budget for it.
+
+=================================================== ===================== ===================== ================
+unit                                                before                now                   budget
+=================================================== ===================== ===================== ================
+one validity deck of JU_BSTTL_NAND2_X1 (5 loads,    8.69 CPU s            8.69 CPU s
+5.6 ns, A_V class 0 1, tt, 80 ps)
+characterisation of JU_BSTTL_NAND2_X1, one corner   11.0 CPU min          11.0 CPU min          2.25 CPU min
+(93 decks, tt)
+characterisation of JU_INV_X1, one corner (7 decks) 3.2 CPU s             3.2 CPU s             15 CPU s
+vmargin, one mismatch run of both NAND2 cells       9.5 CPU s             6.3 to 7.2 CPU s      5 CPU s with
+                                                                                                every triple-track
+                                                                                                cell
+keeper, one mismatch run                            8.9 CPU s             1.6 to 2.0 CPU s      2 CPU s
+leakage bench, one corner                           not built             not built             50 CPU s
+signoff spec check                                  560 s wall            31 CPU min, 290 s     26 CPU min with
+                                                                          wall                  every cell and row
+=================================================== ===================== ===================== ================
+
+The deck line and the characterisation of JU_BSTTL_NAND2_X1 (``python -m jutrack.char --cells JU_BSTTL_NAND2_X1`` at tt, 661 CPU s) were taken on an otherwise idle machine, and JU_INV_X1's while the spec check below ran. The vmargin and keeper lines before are ngspice alone on the decks of tt sample 1 of the clean-clone run of d2d91d3. The lines now are the bench commands on the header and netlist of that run's samples at tt, fs_cold and ss. The spec check now is ``signoff run signoff/jutrack.toml --only spec`` in the working copy of c9b861a, while other simulations shared the machine, and before it is the wall time of the spec check in the clean-clone run of d2d91d3.
+
+Savings
+-------
+
+signoff runs a bench once for each corner that a row without samples names (the nominal run, with ``SIGNOFF_SEED`` empty) and once for each mismatch sample. Only the sampled rows read a sample's figures, and only the other rows read the nominal run's. The benches now simulate only what their run's rows read.
+
+- The keeper bench leaves the two 1 us holds out of the mismatch runs, because keeper_hold has no samples. That takes a run from 8.9 to about 1.8 CPU s. The nominal runs at ss, sf_hot and fs_hot still hold for 1 us.
+- The vmargin bench leaves the charge cycles out of the mismatch runs, because the two load rows have no samples.
+- Both benches evaluate for 1.0 ns in cycles of 2.2 ns instead of the protocol's 1.8 ns in 3 ns. Every crossing is looked for only up to the cycle's precharge, so a slow S_V fails the run. The keeper's threshold sweep takes 10 mV steps instead of 1 mV.
+
+Against the runs they replace, on the samples named above, every vmargin figure moved by 0.03 ps at most, every write and release by 0.03 ps, and the threshold by less than 0.2 mV. ``tests/test_benches.py`` compares both benches with the protocol's cycles on the extracted cell at tt (0.5 ps), and checks that a mismatch run prints exactly the figures of the sampled rows. The worst value of every spec row before and after:
+
+=========================== ================================ ================================
+row                         clean-clone run of d2d91d3       ``--only spec`` on c9b861a
+=========================== ================================ ================================
+vmargin_bsttl_nand2         25.19 ps (fs_cold sample 30)     25.19 ps (fs_cold sample 30)
+vmargin_sttl_nand2          54.21 ps (fs_cold sample 18)     54.21 ps (fs_cold sample 18)
+keeper_write                96.347 ps (ss sample 14)         96.328 ps (ss sample 14)
+keeper_release              87.942 ps (ss sample 26)         87.941 ps (ss sample 26)
+keeper_hold                 0.426 % (fs_hot)                 0.426 % (fs_hot)
+delay_bsttl_nand2           2.764                            2.764
+delay_validity_bsttl_nand2  3.616                            3.616
+vmargin_load_bsttl_nand2    1.34 fF (tt)                     1.34 fF (tt)
+vmargin_load_sttl_nand2     17.95 fF (fs_cold)               17.95 fF (fs_cold)
+balance_n1_n2               0.0042 fF                        0.0042 fF
+balance_s_t_s_f             0.0283 fF                        0.0283 fF
+=========================== ================================ ================================
+
+What does not reach its budget
+------------------------------
+
+The characterisation is 4.9 times its budget, and no lever that we tried keeps the tables within 1 % or 0.5 ps of today's.
+
+- Starting the unmeasured steps of an event together, with 0.7 ns (1.0 ns where S_V rises) before the measured step, took a validity deck from 5.6 to 4.2 ns and a data deck from 4.0 to 2.9 ns. On both NAND2 cells at tt and ss it moved the evaluation delays by up to 1.7 ps, the evaluation energy by 2 to 6 % and the data events' energy by 30 % and more. The inner stack nodes and n0 do not settle in 0.7 ns, so the state that the measured edge starts from depends on how long ago each rail rose. This is the history effect that the leakage study measures.
+- A larger step with a tighter truncation tolerance, with the crossings read on a cubic through the saved waveform instead of by linear interpolation between points, left errors of 0.5 to 1.4 ps in delay and 0.7 to 1.4 % in energy at caps of 20 to 50 ps (``trtol`` 0.1 to 0.3). The error is in the solution itself, not in reading it.
+- Choosing the slowest side state at the corners of the table saves at most a tenth of the decks, because S_F from A_V and the S_V-alone group each have one side state.
+
+The vmargin bench needs about 3.3 CPU s a cell in each mismatch run (0.56 s of it loading the models), so with JU_BSTTL_XOR2_X1 a run takes about 10 CPU s against the 5 budgeted. A 20 ps step cap moved the margins by 3 ps, and 10 ps is already 0.6 ps from a 1 ps reference. Two cells in one deck would share the model load but draw each device's mismatch in another order, so every sample would change.
+
+Projection of the first release
+-------------------------------
+
+At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 83 CPU minutes of characterisation (11 for each triple-track cell and corner, the SABL cell counted as one), about 50 CPU minutes of spec check (vmargin 32, keeper 6, the SABL decision row 6, leakage 5, delay 2), and the rest of signoff and pytest, against the 80 CPU minutes of the plan for everything. That is about twice the budget, so the plan's characterisation and vmargin lines must change before the remaining cells land.
+
+Earlier measurements
+--------------------
 
 Two copies of one JU_BSTTL_NAND2_X1 deck were run at once, each on its own core (``taskset``), so that each saw a loaded two-core machine. Each deck holds five instances of the extracted cell, one for each load, and is one ngspice process with one thread.
 
@@ -25,9 +92,6 @@ The redrawn JU_BSTTL_NAND2_X1 has no device of long L on its S_V path, so its de
 The step cap is now 6 ps. With 10 ps, signoff's arcs check found the S_T slew of JU_STTL_NAND2_X1 at 1 fF 2.08 ps above its own run (18.56 ps against 16.48 ps, 2 ps allowed), and the balanced cell's fastest edges were 1.4 to 2.0 ps high. Both come from the 20 % and 80 % crossings being interpolated between time points 10 ps apart. On that deck the slew read 18.56, 17.73, 17.14, 16.81 and 16.52 ps at caps of 10, 8, 7, 6 and 2 ps, and the deck took 3.56, 4.20, 4.33, 4.95 and 12.50 CPU seconds. The characterisation at tt went from 460.8 CPU seconds (the balanced cell, JU_INV_X1 and JU_TAP at 10 ps) to 701.8 (the balanced cell alone at 6 ps). ss was not timed alone at 6 ps.
 
 JU_STTL_NAND2_X1 has the balanced cell's events and decks and four stack devices in place of twelve. Timed with ``/usr/bin/time`` on ``python -m jutrack.char --cells JU_STTL_NAND2_X1``, it took 415.6 CPU seconds at tt and 465.2 at ss (83 decks a corner), 14.7 CPU minutes, against the 18 that a new triple-track cell may cost. These timings alone, and the 701.8 above, were taken after the clean-clone run below, when the machine ran slower. The whole characterisation at tt took 1110 CPU seconds and 143 s of wall time then, and 112 s of wall time inside the ``make library`` run of the table below, so CPU figures on this machine move by about a quarter from run to run.
-
-CI steps
---------
 
 CPU minutes of each step on the eight-core machine, for JU_TAP, JU_INV_X1, JU_BSTTL_NAND2_X1 and JU_STTL_NAND2_X1 (commit 78a70f2), and the minutes they take on two cores. ``.ci/run`` prints the wall time of each step.
 

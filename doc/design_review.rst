@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Row U2 comes from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
      - The groups of the outputs that switch together carry equal shares of the event energy. ``[models] differs`` is not used, because it would drop the energy comparison for every cell. The finding itself did not hold, because signoff takes half of an event that switches two outputs (row E1).
      - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass. The S_V item that failed is row E1.
+   * - U2
+     - high
+     - The budget of 100 CPU minutes came to 63 to 70 minutes on two cores with the measured spread between runs. It counted the single-core steps at half their time, had no line for the leakage, delay and hold rows or the fault re-simulation, and ran the leakage study twice. One keysub4 cycle of 31 cells costs about 7.4 CPU minutes at the vmargin bench's rate.
+     - 80 CPU minutes in parallel and 8 minutes on one core, with a quarter for the spread, give 60 minutes on two cores. Every unit and step has a line, the leakage bench runs once inside signoff, and one block cycle is measured before the CI part of the synthesis study is sized.
+     - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is about twice the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characterisation (4.9 times its unit budget) and the vmargin bench with every triple-track cell (about twice) are not within budget, with the measurements in ``doc/budget.rst``. The leakage bench and the block cycle are not built yet.
    * - E1
      - medium
      - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. Probes on c83344a showed that signoff halves an event that switches two outputs, as our split does: S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.
