@@ -23,7 +23,7 @@ make block        # place and route the cellwall block with OpenROAD
 make check        # the block, pytest, then signoff run signoff/jutrack.toml
 ```
 
-`make library` also characterises the cells at tt and ss into Liberty and writes the Verilog models, whose specify delays come from the typical Liberty. `make views` copies the built LEF, Liberty, Verilog and capacitance tables into their committed folders. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the time of each step and the pending list, and fails when signoff fails.
+`make library` also characterises the cells at tt and ss into Liberty and writes the Verilog models, whose specify delays come from the typical Liberty. `make views` copies the built LEF, Liberty, Verilog and capacitance tables into their committed folders. `.ci/run` does the whole job on a fresh machine: it installs the Debian packages and a Python virtual environment from `requirements.txt`, runs `make library` and `make check`, prints the wall and CPU time of each step and the pending list, and fails when signoff fails.
 
 ## Required tools
 
