@@ -54,6 +54,25 @@ balance_n1_n2               0.0042 fF                        0.0042 fF
 balance_s_t_s_f             0.0283 fF                        0.0283 fF
 =========================== ================================ ================================
 
+Clean-clone runs
+----------------
+
+The two runs below were made one after the other on the same eight-core machine with nothing else running, each a fresh clone with an empty HOME under ``/usr/bin/time -v bash .ci/run``. The run of c83344a fails at signoff's lock check only, because its copy of the limits predates the leakage rows. Every other check ran.
+
+=========================== ===================== =====================
+                            c83344a               c9b861a
+=========================== ===================== =====================
+wall time                   19 min 18 s           16 min 10 s
+CPU time                    120.5 CPU min         92.7 CPU min
+install                     14 s                  14 s, 0.2 CPU min
+library                     365 s                 359 s, 43.4 CPU min
+place and route             43 s                  42 s, 0.8 CPU min
+pytest                      76 s                  125 s, 2.5 CPU min
+signoff                     656 s                 424 s, 45.9 CPU min
+=========================== ===================== =====================
+
+c9b861a takes 0.77 of the CPU time of c83344a, against the 0.5 that the budget work asked for. It also characterises the S_V-alone events and holds at the tight tolerance, which c83344a did not. On two cores it comes to about 47 minutes, and with a quarter for the spread to about 59. The library step is the characterisation almost whole, and the signoff step is about 31 CPU minutes of spec check (the ``--only spec`` run above) and 15 of the other checks and the two faults.
+
 What does not reach its budget
 ------------------------------
 
@@ -68,7 +87,7 @@ The vmargin bench needs about 3.3 CPU s a cell in each mismatch run (0.56 s of i
 Projection of the first release
 -------------------------------
 
-At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 83 CPU minutes of characterisation (11 for each triple-track cell and corner, the SABL cell counted as one), about 50 CPU minutes of spec check (vmargin 32, keeper 6, the SABL decision row 6, leakage 5, delay 2), and the rest of signoff and pytest, against the 80 CPU minutes of the plan for everything. That is about twice the budget, so the plan's characterisation and vmargin lines must change before the remaining cells land.
+At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 83 CPU minutes of characterisation (11 for each triple-track cell and corner, the SABL cell counted as one), about 50 CPU minutes of spec check (vmargin 32, keeper 6, the SABL decision row 6, leakage 5, delay 2), and the rest of signoff and pytest (18 CPU minutes today for four cells), against the 80 CPU minutes of the plan for everything. That is about twice the budget, so the plan's characterisation and vmargin lines must change before the remaining cells land.
 
 Earlier measurements
 --------------------
