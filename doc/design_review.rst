@@ -104,7 +104,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is about twice the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characterisation (4.9 times its unit budget) and the vmargin bench with every triple-track cell (about twice) are not within budget, with the measurements in ``doc/budget.rst``. The leakage bench and the block cycle are not built yet.
    * - E1
      - medium
-     - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. Probes on c83344a showed that signoff halves an event that switches two outputs, as our split does: S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.
+     - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. The review of c83344a reported probes showing that signoff halves an event that switches two outputs, as our split does (we did not repeat them): S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.
      - The characteriser adds a validity event for each validity input with no data rail set, and S_V's ``internal_power`` groups from A_V and B_V carry ``when`` conditions. Where a data output switches with S_V (``(A_T | A_F) & (B_T | B_F)`` for the balanced cell, ``A_F | B_F | A_T & B_T`` for STTL, with the other validity input at 1) the group carries half of the event, and elsewhere the whole. The same holds for JU_STTL_NAND2_X1. The ``tool:`` row is removed.
      - signoff's arcs check on both NAND2 cells at tt and ss, where every energy item passes (``signoff run signoff/jutrack.toml --only arcs,liberty`` in the working copy of this change: S_V of the balanced cell 105.7 fJ against 106 fJ at tt with S_V alone, 58.71 fJ against 118.9 fJ at ss with a data output). ``tests/test_energy.py`` compares every S_V group of both cells from A_V and B_V with a second ngspice run of each side state that its condition covers, evaluation and precharge apart, within 5 % at one grid point. The same groups with their conditions swapped fail on every side state, and over the nine legal data states the conditions agree with the outputs that switch.
    * - T4
