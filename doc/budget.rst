@@ -25,7 +25,7 @@ signoff spec check                                  560 s wall            31 CPU
                                                                           wall                  every cell and row
 =================================================== ===================== ===================== ================
 
-The deck line and the characterisation of JU_BSTTL_NAND2_X1 (``python -m jutrack.char --cells JU_BSTTL_NAND2_X1`` at tt, 661 CPU s) were taken on an otherwise idle machine, and JU_INV_X1's while the spec check below ran. The vmargin and keeper lines before are ngspice alone on the decks of tt sample 1 of the clean-clone run of d2d91d3. The lines now are the bench commands on the header and netlist of that run's samples at tt, fs_cold and ss. The spec check now is ``signoff run signoff/jutrack.toml --only spec`` in the working copy of c9b861a, while other simulations shared the machine, and before it is the wall time of the spec check in the clean-clone run of d2d91d3.
+The deck line and the characterisation of JU_BSTTL_NAND2_X1 (``python -m jutrack.char --cells JU_BSTTL_NAND2_X1`` at tt, 661 CPU s) were taken on an otherwise idle machine, and JU_INV_X1's while the spec check below ran. The vmargin and keeper lines before are ngspice alone on the decks of tt sample 1 of the clean-clone run of d2d91d3. The lines now are the bench commands on the header and netlist of that run's samples at tt, fs_cold and ss. The spec check now is ``signoff run signoff/jutrack.toml --only spec`` in the working copy with the bench code of c9b861a (its comments were reworded before the commit), while other simulations shared the machine, and before it is the wall time of the spec check in the clean-clone run of d2d91d3.
 
 Savings
 -------
@@ -36,7 +36,7 @@ signoff runs a bench once for each corner that a row without samples names (the 
 - The vmargin bench leaves the charge cycles out of the mismatch runs, because the two load rows have no samples.
 - Both benches evaluate for 1.0 ns in cycles of 2.2 ns instead of the protocol's 1.8 ns in 3 ns. Every crossing is looked for only up to the cycle's precharge, so a slow S_V fails the run. The keeper's threshold sweep takes 10 mV steps instead of 1 mV.
 
-Against the runs they replace, on the samples named above, every vmargin figure moved by 0.03 ps at most, every write and release by 0.03 ps, and the threshold by less than 0.2 mV. ``tests/test_benches.py`` compares both benches with the protocol's cycles on the extracted cell at tt (0.5 ps), and checks that a mismatch run prints exactly the figures of the sampled rows. The worst value of every spec row before and after:
+Against the runs they replace, on tt sample 1, ss sample 14, sf_cold sample 5 and fs_cold sample 30 of that run, every vmargin figure moved by 0.03 ps at most and every write and release by 0.03 ps. The 10 mV sweep moved the threshold by 0.04 mV at most against 1 mV, at tt, ss, sf_cold, sf_hot and fs_cold (one sample each). ``tests/test_benches.py`` compares both benches with the protocol's cycles on the extracted cell at tt (0.5 ps), and checks that a mismatch run prints exactly the figures of the sampled rows. The worst value of every spec row before and after:
 
 =========================== ================================ ================================
 row                         clean-clone run of d2d91d3       ``--only spec`` on c9b861a
@@ -78,9 +78,9 @@ What does not reach its budget
 
 The characterisation is 4.9 times its budget, and no lever that we tried keeps the tables within 1 % or 0.5 ps of today's.
 
-- Starting the unmeasured steps of an event together, with 0.7 ns (1.0 ns where S_V rises) before the measured step, took a validity deck from 5.6 to 4.2 ns and a data deck from 4.0 to 2.9 ns. On both NAND2 cells at tt and ss it moved the evaluation delays by up to 1.7 ps, the evaluation energy by 2 to 6 % and the data events' energy by 30 % and more. The inner stack nodes and n0 do not settle in 0.7 ns, so the state that the measured edge starts from depends on how long ago each rail rose. This is the history effect that the leakage study measures.
-- A larger step with a tighter truncation tolerance, with the crossings read on a cubic through the saved waveform instead of by linear interpolation between points, left errors of 0.5 to 1.4 ps in delay and 0.7 to 1.4 % in energy at caps of 20 to 50 ps (``trtol`` 0.1 to 0.3). The error is in the solution itself, not in reading it.
-- Choosing the slowest side state at the corners of the table saves at most a tenth of the decks, because S_F from A_V and the S_V-alone group each have one side state.
+- Starting the unmeasured steps of an event together, with 0.7 ns (1.0 ns where S_V rises) before the measured step, took a validity deck from 5.6 to 4.2 ns and a data deck from 4.0 to 2.9 ns. On six events of both NAND2 cells (A_V_00, A_V_11, B_V_01, A_T_B_T, A_F_B_T, B_F_A_F) at the slews of 10 and 500 ps, at tt and ss, it moved the evaluation delays by up to 1.7 ps, the evaluation energy by 2 to 6 % and the data events' energy by 30 % and more. The inner stack nodes and n0 do not settle in 0.7 ns, so the state that the measured edge starts from depends on how long ago each rail rose. This is the history effect that the leakage study measures.
+- A larger step with a tighter truncation tolerance, with the crossings read on a cubic through the saved waveform instead of by linear interpolation between points, left errors of 0.5 to 1.4 ps in delay and 0.7 to 1.4 % in energy at caps of 20 to 50 ps (``trtol`` 0.1 to 0.3), on two events of JU_BSTTL_NAND2_X1 (A_V_01, A_T_B_F) at tt and three slews. The error is in the solution itself, not in reading it.
+- Choosing the slowest side state at the corners of the table would save 6 to 12 of the 93 decks of a triple-track cell, by count and not run, because S_F from A_V, the S_V-alone group and most data arcs each have one side state.
 
 The vmargin bench needs about 3.3 CPU s a cell in each mismatch run (0.56 s of it loading the models), so with JU_BSTTL_XOR2_X1 a run takes about 10 CPU s against the 5 budgeted. A 20 ps step cap moved the margins by 3 ps, and 10 ps is already 0.6 ps from a 1 ps reference. Two cells in one deck would share the model load but draw each device's mismatch in another order, so every sample would change.
 

@@ -181,11 +181,11 @@ def test_power_conditions_split_the_legal_states_by_the_outputs():
 
 
 def test_power_groups_split_only_where_both_kinds_of_side_state_are_present():
-    from jutrack.char.__main__ import power_groups
+    from jutrack.char.__main__ import sides_by_power_group
     cell = CELLS["JU_BSTTL_NAND2_X1"]
     table = [[(0.1, 0.05, 0.07)]]
-    both = power_groups(cell, "B_V", {"B_V_00": table, "B_V_none": table, "B_V_11": table})
+    both = sides_by_power_group(cell, "B_V", {"B_V_00": table, "B_V_none": table, "B_V_11": table})
     assert both == {cell.power_when("B_V", True): {"B_V_00": table, "B_V_11": table},
                     cell.power_when("B_V", False): {"B_V_none": table}}
-    assert power_groups(cell, "B_V", {"B_V_01": table, "B_V_10": table}) == {"": {"B_V_01": table, "B_V_10": table}}
-    assert power_groups(CELLS["JU_INV_X1"], "A", {"A": table}) == {"": {"A": table}}
+    assert sides_by_power_group(cell, "B_V", {"B_V_01": table, "B_V_10": table}) == {"": {"B_V_01": table, "B_V_10": table}}
+    assert sides_by_power_group(CELLS["JU_INV_X1"], "A", {"A": table}) == {"": {"A": table}}

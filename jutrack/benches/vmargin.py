@@ -25,9 +25,8 @@ def deck(cell, head, vdd, charges=True, evaluate=EVALUATE, period=PERIOD):
     """Every cycle's crossings, and unless left out the charge that each data input draws on
     a rise in precharge and on one in evaluation."""
     runs = cycles(evaluate, period)
-    late = [Cycle(1, 1, late_data=True, b_later=STAGGER_B), Cycle(0, 0, late_data=True, b_later=STAGGER_B)]
-    if not charges:
-        late = []
+    late = [Cycle(1, 1, late_data=True, b_later=STAGGER_B), Cycle(0, 0, late_data=True, b_later=STAGGER_B)] \
+        if charges else []
     stimulus, stop = sources(runs + late, vdd)
     lines = [f"* vmargin of {cell}", head, instance(cell), stimulus,
              f"cst S_T 0 {DATA_LOAD:g}", f"csf S_F 0 {DATA_LOAD:g}", f"csv S_V 0 {VALID_LOAD:g}",

@@ -58,7 +58,7 @@ def timing_sense(cell, related, pin):
     return senses.pop()
 
 
-def power_groups(cell, related, grid):
+def sides_by_power_group(cell, related, grid):
     """Side states of one arc by power group, as {when: {side: table}}.
 
     An event in which S_V switches alone books all of its energy to S_V, and one in which
@@ -103,7 +103,7 @@ def characterise(cell, results, vdd, lef):
                         if len(by_slew) == len(SLEWS)}
                 delay, slew, _, _ = measure.slowest(grid)
                 tables[direction] = (delay, slew)
-                for when, group in power_groups(cell, related, grid).items():
+                for when, group in sides_by_power_group(cell, related, grid).items():
                     power.setdefault(when, {})[direction] = measure.slowest(group)[2]
             sense = timing_sense(cell, related, pin)
             kind = "combinational_rise" if related in cell.data_pins else "combinational"
