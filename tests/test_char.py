@@ -4,11 +4,12 @@ import pytest
 
 from jutrack import spice
 from jutrack.char import decks, measure
-from jutrack.char.__main__ import CharError, main
-from jutrack.char.cells import SLEWS, Cell, Event
+from jutrack.char.__main__ import CharError, main, run_event
+from jutrack.char.cells import CELLS, SLEWS, Cell, Event
 from jutrack.spice import subckt_ports
 
 RC = "tests/cases/char_rc.spice"
+MEM = "tests/cases/char_memory.spice"
 LEAK = "tests/cases/char_leak.spice"
 VDD = 1.2
 
@@ -118,3 +119,132 @@ def test_timing_sense_over_every_state():
     assert timing_sense(CELLS["JU_BSTTL_NAND2_X1"], "A_F", "S_T") == "positive_unate"
     with pytest.raises(CharError, match="binate"):
         timing_sense(xor2, "A", "X")
+
+
+# SETUP DECK AND MEASURED SESSION
+
+def memory_cell():
+    return Cell("JU_MEM", ["A", "B"], {"Y": ("A", lambda s: s["A"])}, {"Y": [0.001] * len(SLEWS)},
+                events=[Event("A_after_B", [("B", 1), ("A", 1)], [1])], settle=1e-9, setup=0.6e-9)
+
+
+def delays(points):
+    return {key: [(d, s) for d, s, _ in values] for key, values in points.items()}
+
+
+def test_handover_keeps_the_state_that_the_setup_left(tmp_path):
+    """m is at about 0.12 V and still charging when A rises; the split run must see the same m,
+    and a state file with m at 0 must read the crossing about 5 ps later (m then charges
+    from 0 for the 0.35 ns before A rises)."""
+    cell = memory_cell()
+    event = cell.events[0]
+    head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / MEM}\n"
+    ports = subckt_ports(MEM, "JU_MEM")
+    text, switched, _ = decks.event_deck(cell, ports, event, SLEWS[2], head, VDD)
+    reference, _ = measure.event_points(spice.run(text, tmp_path / "whole", "deck"), switched,
+                                        cell.loads, VDD, len(SLEWS))
+    (slew, steps, figures), = run_event(cell, ports, event, head, VDD, tmp_path / "split", [SLEWS[2]])
+    split, _ = measure.event_points(figures, steps, cell.loads, VDD, len(SLEWS))
+    want, got = delays(reference), delays(split)
+    for key in want:
+        for (d0, s0), (d1, s1) in zip(want[key], got[key]):
+            assert abs(d1 - d0) < 0.05e-3 and abs(s1 - s0) < 0.05e-3
+    # the same measured session from a state with m discharged must read another delay
+    state = tmp_path / "split" / "setup" / "state.ic"
+    lines = [line if "x0.m)" not in line else line.split("=")[0] + "= 0" for line in state.read_text().splitlines()]
+    state.write_text("\n".join(lines) + "\n")
+    text, steps = decks.measured_deck(cell, ports, event, head, VDD, state, [SLEWS[2]])
+    wrong, _ = measure.event_points(measure.runs(spice.run(text, tmp_path / "wrong", "deck"), 1)[0],
+                                    steps[0], cell.loads, VDD, len(SLEWS))
+    assert delays(wrong)[("A", "rise", "Y", "rise")][0][0] - want[("A", "rise", "Y", "rise")][0][0] > 3e-3
+
+
+def test_a_setup_that_leaves_no_state_fails(tmp_path, monkeypatch):
+    cell = memory_cell()
+    head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / MEM}\n"
+    silent = decks.setup_deck
+    monkeypatch.setattr(decks, "setup_deck", lambda *args: silent(*args).replace("wrnodev", "echo"))
+    with pytest.raises(CharError, match="no node voltages"):
+        run_event(cell, subckt_ports(MEM, "JU_MEM"), cell.events[0], head, VDD, tmp_path, [SLEWS[0]])
+
+
+def test_handover_times():
+    inverter = CELLS["JU_INV_X1"]
+    assert decks.handover(inverter, inverter.events[0]) == 0.0
+    cell = CELLS["JU_BSTTL_NAND2_X1"]
+    event = next(e for e in cell.events if e.name == "A_T_B_F")
+    times, _ = decks.timeline(event, SLEWS[4], cell.settle, cell.setup)
+    assert decks.handover(cell, event) == pytest.approx(times[3][0] - decks.HANDOVER, abs=1e-15)
+    late = Cell("JU_MEM", ["A", "B"], {"Y": ("A", lambda s: s["A"])}, {"Y": []},
+                events=[Event("B_after_A", [("A", 1), ("B", 1), ("B", 0)], [0, 2])])
+    with pytest.raises(ValueError, match="unmeasured step after a measured one"):
+        decks.handover(late, late.events[0])
+    short = Cell("JU_MEM", ["A", "B"], {"Y": ("A", lambda s: s["A"])}, {"Y": []},
+                 events=[Event("A_after_B", [("B", 1), ("A", 1)], [1])], setup=0.3e-9)
+    with pytest.raises(ValueError, match="before the setup's last ramp ends"):
+        decks.handover(short, short.events[0])
+
+
+def test_state_file_must_match_the_event():
+    cell = memory_cell()
+    ports = ["A", "B", "Y", "VDD", "VSS"]
+    with pytest.raises(ValueError, match="no state file"):
+        decks.measured_deck(cell, ports, cell.events[0], "", VDD, None)
+    inverter = CELLS["JU_INV_X1"]
+    with pytest.raises(ValueError, match="state file"):
+        decks.measured_deck(inverter, ["A", "Y", "VDD", "VSS"], inverter.events[0], "", VDD, "state.ic")
+    with pytest.raises(ValueError, match="lower-case"):
+        decks.setup_deck(cell, ports, cell.events[0], "", VDD, "State.ic")
+
+
+def test_each_further_slew_alters_only_the_measured_source():
+    cell = memory_cell()
+    text, steps = decks.measured_deck(cell, ["A", "B", "Y", "VDD", "VSS"], cell.events[0], "", VDD, "/x/state.ic")
+    alters = [line.split()[1] for line in text.splitlines() if line.startswith("alter")]
+    assert alters == ["@vA[pwl]"] * (len(SLEWS) - 1)
+    assert len([line for line in text.splitlines() if line.startswith("tran ")]) == len(SLEWS) == len(steps)
+    assert "vB B 0 pwl(0 1.2)" in text
+
+
+def test_shifted_sources_start_from_the_level_at_the_handover():
+    points = [(0.0, 0.0), (0.2e-9, 0.0), (0.22e-9, 1.2), (1.0e-9, 1.2), (1.1e-9, 0.0)]
+    assert decks.shifted(points, 0.5e-9) == [(0.0, 1.2), (pytest.approx(0.5e-9), 1.2), (pytest.approx(0.6e-9), 0.0)]
+    assert decks.shifted(points, 0.1e-9)[0] == (0.0, 0.0)
+
+
+def test_figures_split_by_run():
+    runs = measure.runs({"d3": [1.0, 2.0], "e3": [5.0, 4.0]}, 2)
+    assert runs == [{"d3": [1.0], "e3": [5.0]}, {"d3": [2.0], "e3": [4.0]}]
+    with pytest.raises(spice.SpiceError, match="printed 1 times in 2 runs"):
+        measure.runs({"d3": [1.0, 2.0], "e3": [5.0]}, 2)
+
+
+# AGAINST THE WHOLE PROTOCOL IN ONE TRANSIENT, ON THE EXTRACTED BALANCED CELL
+
+EXTRACTED = "build/extracted/JU_BSTTL_NAND2_X1.spice"
+
+
+@pytest.mark.parametrize("name", ["A_V_01", "A_T_B_F"])
+def test_split_decks_against_the_whole_protocol(tmp_path, name):
+    """One validity event (evaluation and precharge) and one data event, at 80 ps, every load:
+    delay and slew within 0.5 ps and energy within 1 %, as the budget work asks of a cheaper method.
+    The 30 ps run before it makes the 80 ps run one that alters its source."""
+    cell = CELLS["JU_BSTTL_NAND2_X1"]
+    event = next(e for e in cell.events if e.name == name)
+    ports = subckt_ports(EXTRACTED, cell.name)
+    head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / EXTRACTED}\n"
+    text, switched, _ = decks.event_deck(cell, ports, event, SLEWS[2], head, VDD)
+    reference, _ = measure.event_points(spice.run(text, tmp_path / "whole", "deck"), switched,
+                                        cell.loads, VDD, len(SLEWS))
+    runs = run_event(cell, ports, event, head, VDD, tmp_path / "split", SLEWS[1:3])
+    slew, steps, figures = runs[1]
+    assert slew == SLEWS[2]
+    split, _ = measure.event_points(figures, steps, cell.loads, VDD, len(SLEWS))
+    assert sorted(split) == sorted(reference)
+    kinds = {edge for _, edge, _, _ in reference}
+    assert kinds == ({"rise", "fall"} if name.startswith("A_V") else {"rise"})
+    for key, points in reference.items():
+        for (d0, s0, e0), (d1, s1, e1) in zip(points, split[key]):
+            assert abs(d1 - d0) < 0.5e-3, key
+            assert abs(s1 - s0) < 0.5e-3, key
+            assert abs(e1 - e0) < 0.01 * abs(e0), key

@@ -4,6 +4,7 @@ import pytest
 
 from jutrack import spice
 from jutrack.char import decks, measure, tables
+from jutrack.char.__main__ import run_event
 from jutrack.char.cells import CELLS, SLEWS
 
 CELL = CELLS["JU_BSTTL_NAND2_X1"]
@@ -27,12 +28,11 @@ def head(cell):
 
 
 def characterised(tmp_path, name, cell=CELL):
-    """Energy groups of every arc of one event deck, as the characteriser makes them."""
-    text, switched, times = decks.event_deck(cell, spice.subckt_ports(netlist(cell), cell.name),
-                                             event(cell, name), SLEW, head(cell), VDD)
-    found = spice.run(text, tmp_path / "char", "deck")
+    """Energy groups of every arc of one event at SLEW, as the characteriser makes them."""
+    ports = spice.subckt_ports(netlist(cell), cell.name)
+    (_, switched, found), = run_event(cell, ports, event(cell, name), head(cell), VDD, tmp_path / "char", [SLEW])
     arcs, _ = measure.event_points(found, switched, cell.loads, VDD, len(SLEWS))
-    return {key: points[COLUMN][2] for key, points in arcs.items()}, times
+    return {key: points[COLUMN][2] for key, points in arcs.items()}
 
 
 def window_end(times, index):
@@ -80,7 +80,7 @@ def supply_energy(tmp_path, name, cell=CELL):
 
 
 def test_validity_event_splits_evaluation_and_precharge_equally(tmp_path):
-    groups, times = characterised(tmp_path, "A_V_00")
+    groups = characterised(tmp_path, "A_V_00")
     energies = supply_energy(tmp_path, "A_V_00")
     evaluation = [groups[("A_V", "rise", out, "rise")] for out in ("S_T", "S_V")]
     precharge = [groups[("A_V", "fall", out, "fall")] for out in ("S_T", "S_V")]
@@ -91,7 +91,7 @@ def test_validity_event_splits_evaluation_and_precharge_equally(tmp_path):
 
 
 def test_single_output_data_event_against_ngspice(tmp_path):
-    groups, times = characterised(tmp_path, "A_T_B_T")
+    groups = characterised(tmp_path, "A_T_B_T")
     energies = supply_energy(tmp_path, "A_T_B_T")
     assert list(groups) == [("A_T", "rise", "S_F", "rise")]
     assert groups[("A_T", "rise", "S_F", "rise")] == pytest.approx(energies[3], rel=0.05)

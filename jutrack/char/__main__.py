@@ -3,6 +3,8 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from jutrack import spice
@@ -21,8 +23,24 @@ def area_of(lef, cell):
     return float(match.group(1)) * float(match.group(2))
 
 
+def run_event(cell, ports, event, head, vdd, folder, slews=SLEWS):
+    """One event in its folder: the setup deck where the event has one, then every slew.
+
+    Returns (slew, what each step switches, figures) for each slew.
+    """
+    ic = None
+    if decks.handover(cell, event):
+        ic = Path(folder, "setup", "state.ic").resolve()
+        spice.run(decks.setup_deck(cell, ports, event, head, vdd, ic.name), ic.parent, "setup")
+        if not ic.is_file() or ".ic " not in ic.read_text():
+            raise CharError(f"{ic.parent}: the setup deck left no node voltages in {ic.name}")
+    text, switched = decks.measured_deck(cell, ports, event, head, vdd, ic, slews)
+    found = spice.run(text, folder, "deck")
+    return list(zip(slews, switched, measure.runs(found, len(slews))))
+
+
 def plan(corner, cells, root, netlists):
-    """Every deck of the corner: (cell, kind, key, deck text, folder, extra)."""
+    """Every job of the corner as (cell, kind, key, function that runs it)."""
     head = spice.header(corner["process"], corner["vdd"], corner["temp"])
     jobs = []
     for cell in cells:
@@ -32,14 +50,12 @@ def plan(corner, cells, root, netlists):
         ports = spice.subckt_ports(netlist, cell.name)
         include = head + f".include {netlist}\n"
         for event in cell.events:
-            for slew in SLEWS:
-                text, switched, _ = decks.event_deck(cell, ports, event, slew, include, corner["vdd"])
-                jobs.append((cell, "event", (event, slew), text, Path(root, cell.name, f"{event.name}_{slew}"),
-                             switched))
+            folder = Path(root, cell.name, event.name)
+            jobs.append((cell, "event", event, partial(run_event, cell, ports, event, include, corner["vdd"], folder)))
         for k, (when, levels) in enumerate(cell.leakage):
             text = decks.leakage_deck(cell, ports, levels, include, corner["vdd"], cell.evaluate(
                 {**{pin: 0 for pin in cell.inputs}, **levels}))
-            jobs.append((cell, "leak", when, text, Path(root, cell.name, f"leak_{k}"), None))
+            jobs.append((cell, "leak", when, partial(spice.run, text, Path(root, cell.name, f"leak_{k}"), "deck")))
     return jobs
 
 
@@ -79,17 +95,17 @@ def sides_by_power_group(cell, related, grid):
 def characterise(cell, results, vdd, lef):
     """Liberty data of one cell from the figures of its decks."""
     leakage, per_arc, caps = [], {}, {}
-    for (kind, key, switched), found in results:
+    for kind, key, found in results:
         if kind == "leak":
             leakage.append((key, measure.get(found, "leak") * 1e12))
             continue
-        event, slew = key
-        arcs, pin_caps = measure.event_points(found, switched, cell.loads, vdd, len(SLEWS))
-        for (pin, edge), cap in pin_caps.items():
-            caps.setdefault(pin, {}).setdefault(edge, []).append(cap)
-        for (pin, edge, out, direction), points in arcs.items():
-            per_arc.setdefault((pin, out), {}).setdefault(direction, {}).setdefault(
-                event.name, {})[slew] = points
+        for slew, switched, figures in found:
+            arcs, pin_caps = measure.event_points(figures, switched, cell.loads, vdd, len(SLEWS))
+            for (pin, edge), cap in pin_caps.items():
+                caps.setdefault(pin, {}).setdefault(edge, []).append(cap)
+            for (pin, edge, out, direction), points in arcs.items():
+                per_arc.setdefault((pin, out), {}).setdefault(direction, {}).setdefault(
+                    key.name, {})[slew] = points
     outputs = {}
     for pin, (function, _) in cell.outputs.items():
         arcs = []
@@ -142,19 +158,19 @@ def main(argv=None):
             raise CharError(f"unknown cells {', '.join(sorted(unknown))}")
         cells = [CELLS[name] for name in args.cells]
         jobs = plan(corner, cells, Path(args.runs, args.corner), args.netlists)
-        found = spice.pool([(text, folder, "deck") for _, _, _, text, folder, _ in jobs], args.workers)
+        with ThreadPoolExecutor(max_workers=args.workers) as executor:
+            found = list(executor.map(lambda job: job[3](), jobs))
         data = []
         for cell in cells:
-            results = [((kind, key, extra), figures) for (c, kind, key, _, _, extra), figures
-                       in zip(jobs, found) if c is cell]
+            results = [(kind, key, figures) for (c, kind, key, _), figures in zip(jobs, found) if c is cell]
             data.append(characterise(cell, results, args.vdd, Path(args.lef, f"{cell.name}.lef")))
         name = Path(args.out).stem
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         liberty.write(args.out, name, args.vdd, args.temp, data)
-    except (CharError, spice.SpiceError, OSError) as error:
+    except (CharError, spice.SpiceError, OSError, ValueError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
-    print(f"char: {args.corner}: {len(jobs)} decks on {args.workers} workers in {time.time() - start:.0f} s")
+    print(f"char: {args.corner}: {len(jobs)} jobs on {args.workers} workers in {time.time() - start:.0f} s")
     return 0
 
 

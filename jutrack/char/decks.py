@@ -5,6 +5,9 @@ FAST = 20e-12               # ramp of unmeasured steps, 0 to 100 %
 # are interpolated between points; 6 ps reads it 0.3 ps too long.
 MAX_STEP = 6e-12
 LOW, HIGH = 0.2, 0.8        # slew thresholds, as in the Liberty header
+# The setup deck hands over this long before the first measured step, so that the leakage
+# window (250 to 50 ps before the step) lies in the measured deck.
+HANDOVER = 0.35e-9
 
 
 def ramp(slew_ns):
@@ -22,15 +25,20 @@ def timeline(event, slew_ns, settle, setup):
     return times, t
 
 
-def sources(cell, event, slew_ns, vdd):
-    times, stop = timeline(event, slew_ns, cell.settle, cell.setup)
+def points_of(cell, event, slew_ns, vdd):
+    """PWL points of every input through the event."""
+    times, _ = timeline(event, slew_ns, cell.settle, cell.setup)
     points = {pin: [(0.0, 0.0)] for pin in cell.inputs}
     level = {pin: 0 for pin in cell.inputs}
     for (pin, value), (start, edge) in zip(event.steps, times):
         points[pin] += [(start, level[pin] * vdd), (start + edge, value * vdd)]
         level[pin] = value
-    lines = [f"v{pin} {pin} 0 pwl({' '.join(f'{t:.6g} {v:.6g}' for t, v in pts)})"
-             for pin, pts in points.items()]
+    return points
+
+
+def sources(cell, event, slew_ns, vdd):
+    times, stop = timeline(event, slew_ns, cell.settle, cell.setup)
+    lines = [f"v{pin} {pin} 0 pwl({pwl(pts)})" for pin, pts in points_of(cell, event, slew_ns, vdd).items()]
     return lines, times, stop
 
 
@@ -55,15 +63,10 @@ def instances(cell, ports, loads_at):
     return lines
 
 
-def event_deck(cell, ports, event, slew_ns, head, vdd):
-    """Deck of one event at one slew; returns the text and what each step switches."""
-    lines_src, times, stop = sources(cell, event, slew_ns, vdd)
-    lines = [f"* {cell.name} {event.name} slew {slew_ns} ns", head]
-    lines += instances(cell, ports, lambda pin, k: cell.loads[pin][k])
-    lines += lines_src
-    lines += [f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run"]
+def measures(cell, event, times, vdd, shift=0.0):
+    """meas lines of every measured step, times less shift; and what each step switches."""
     half = vdd / 2
-    switched = {}
+    lines, switched = [], {}
     for index in event.measured:
         pin, value = event.steps[index]
         start, edge = times[index]
@@ -73,6 +76,7 @@ def event_deck(cell, ports, event, slew_ns, head, vdd):
         end = start + edge + cell.settle - 0.1e-9
         switched[index] = (pin, "rise" if value else "fall", outs, end - start + 50e-12)
         sense = "rise" if value else "fall"
+        start, end = start - shift, end - shift
         lines.append(f"meas tran in{index} when v({pin})={half} {sense}=1 from={start:g}")
         lines.append(f"meas tran q{index} integ i(v{pin}) from={start - 50e-12:g} to={end:g}")
         for k in range(len(SLEWS)):
@@ -83,8 +87,104 @@ def event_deck(cell, ports, event, slew_ns, head, vdd):
                 for tag, fraction in (("d", 0.5), ("lo", LOW), ("hi", HIGH)):
                     lines.append(f"meas tran {tag}{index}_{out}_{k} when v({node})={fraction * vdd} "
                                  f"{direction}=1 from={start:g}")
-    lines += ["quit", ".endc", ".end"]
+    return lines, switched
+
+
+def event_deck(cell, ports, event, slew_ns, head, vdd):
+    """The whole protocol of one event at one slew in one transient from zero.
+
+    This is the reference that the split decks below are compared against in the tests.
+    Returns the text and what each step switches.
+    """
+    lines_src, times, stop = sources(cell, event, slew_ns, vdd)
+    lines = [f"* {cell.name} {event.name} slew {slew_ns} ns", head]
+    lines += instances(cell, ports, lambda pin, k: cell.loads[pin][k])
+    lines += lines_src
+    lines += [f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run"]
+    meas, switched = measures(cell, event, times, vdd)
+    lines += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", switched, times
+
+
+def handover(cell, event):
+    """Time at which the setup deck hands its state to the measured deck, or 0 for none.
+
+    The unmeasured steps ramp at FAST whatever the slew, so the state at this time is the
+    same for every slew of the event. An event that starts with a measured step has no
+    setup.
+    """
+    first = min(event.measured)
+    if any(k not in event.measured for k in range(first, len(event.steps))):
+        raise ValueError(f"{event.name}: an unmeasured step after a measured one")
+    if first == 0:
+        return 0.0
+    times, _ = timeline(event, SLEWS[0], cell.settle, cell.setup)
+    split = times[first][0] - HANDOVER
+    start, edge = times[first - 1]
+    if split <= start + edge:
+        raise ValueError(f"{event.name}: the handover at {split:g} s falls before the setup's last ramp ends")
+    return split
+
+
+def setup_deck(cell, ports, event, head, vdd, ic):
+    """The unmeasured steps of one event, up to the handover; writes every node voltage to ic.
+
+    ic is a lower-case file name in the deck's folder, because ngspice lower-cases the
+    arguments of its commands.
+    """
+    if ic != ic.lower() or "/" in ic:
+        raise ValueError(f"state file {ic}: a lower-case name in the deck's folder")
+    split = handover(cell, event)
+    lines = [f"* {cell.name} {event.name} setup to {split:g} s", head]
+    lines += instances(cell, ports, lambda pin, k: cell.loads[pin][k])
+    lines += sources(cell, event, SLEWS[0], vdd)[0]
+    lines += [f".tran 2p {split:g} 0 {MAX_STEP:g}", ".control", "run", f"wrnodev {ic}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shifted(points, split):
+    """PWL points from split on, with the level at split as the first point at time 0."""
+    level = [v for t, v in points if t <= split][-1]
+    return [(0.0, level)] + [(t - split, v) for t, v in points if t > split]
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def measured_deck(cell, ports, event, head, vdd, ic, slews=SLEWS):
+    """Every slew of one event in one ngspice session, each from the setup's state.
+
+    The first slew's sources are in the netlist; each further slew alters the sources that
+    differ and runs the transient again. Each run starts with the operating point forced
+    to the node voltages in ic (.ic without uic), which is the state that the setup deck
+    left at the handover; an event without setup passes ic None and starts from zero.
+    Returns the text and, per slew, what each step switches.
+    """
+    split = handover(cell, event)
+    if bool(split) != bool(ic):
+        raise ValueError(f"{event.name}: handover at {split:g} s with {'no ' if not ic else ''}state file")
+    lines = [f"* {cell.name} {event.name} every slew from {split:g} s", head]
+    lines += instances(cell, ports, lambda pin, k: cell.loads[pin][k])
+    if ic:
+        lines.append(f".include {ic}")
+    control, switched, previous = [], [], {}
+    for slew in slews:
+        times, stop = timeline(event, slew, cell.settle, cell.setup)
+        src = {pin: shifted(points, split) for pin, points in points_of(cell, event, slew, vdd).items()}
+        if not previous:
+            lines += [f"v{pin} {pin} 0 pwl({pwl(points)})" for pin, points in src.items()]
+        else:
+            control += [f"alter @v{pin}[pwl] = [ {pwl(points)} ]" for pin, points in src.items()
+                        if points != previous[pin]]
+        previous = src
+        control.append(f"tran 2p {stop - split:g} 0 {MAX_STEP:g}")
+        meas, steps = measures(cell, event, times, vdd, split)
+        control += meas
+        switched.append(steps)
+    lines += [".control", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", switched
 
 
 def leakage_deck(cell, ports, levels, head, vdd, outputs):

@@ -8,6 +8,20 @@ def get(found, name):
         raise SpiceError(f"measurement {name} is missing") from None
 
 
+def runs(found, count):
+    """Split the figures of a session that ran count transients into one dict a run.
+
+    Every figure must be printed once a run.
+    """
+    split = [{} for _ in range(count)]
+    for name, values in found.items():
+        if len(values) != count:
+            raise SpiceError(f"measurement {name} printed {len(values)} times in {count} runs")
+        for figures, value in zip(split, values):
+            figures[name] = [value]
+    return split
+
+
 def event_points(found, switched, loads, vdd, instances):
     """Delay, slew (ns) and energy (pJ) of every switched output, per step and instance.
 
