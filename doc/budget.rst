@@ -11,24 +11,35 @@ The plan's budget for the first release is 80 CPU minutes for the steps that run
 =================================================== ===================== ===================== ================
 unit                                                before                now                   budget
 =================================================== ===================== ===================== ================
-one validity deck of JU_BSTTL_NAND2_X1 (5 loads,    8.69 CPU s            8.69 CPU s
-5.6 ns, A_V class 0 1, tt, 80 ps)
-characterisation of JU_BSTTL_NAND2_X1, one corner   11.0 CPU min          11.0 CPU min          2.25 CPU min
-(93 decks, tt)
+one validity event of JU_BSTTL_NAND2_X1 (A_V_01,    5 decks of 8.69       27.2 CPU s
+tt, five slews, five loads)                         CPU s at 80 ps
+one data event of JU_BSTTL_NAND2_X1 (A_T_B_F, tt,   5 decks               15.9 CPU s
+five slews, five loads)
+characterisation of JU_BSTTL_NAND2_X1, one corner   10.4 CPU min          7.1 CPU min           2.25 CPU min
+(tt, 19 events and 3 leakage states)
 characterisation of JU_INV_X1, one corner (7 decks) 3.2 CPU s             3.2 CPU s             15 CPU s
 vmargin, one mismatch run of both NAND2 cells       9.5 CPU s             6.3 to 7.2 CPU s      5 CPU s with
                                                                                                 every triple-track
                                                                                                 cell
 keeper, one mismatch run                            8.9 CPU s             1.6 to 2.0 CPU s      2 CPU s
-leakage bench, one corner                           not built             not built             50 CPU s
+leakage bench, one corner                           not built             80 CPU s              50 CPU s
 signoff spec check                                  560 s wall            31 CPU min, 290 s     26 CPU min with
                                                                           wall                  every cell and row
 =================================================== ===================== ===================== ================
 
-The deck line and the characterisation of JU_BSTTL_NAND2_X1 (``python -m jutrack.char --cells JU_BSTTL_NAND2_X1`` at tt, 661 CPU s) were taken on an otherwise idle machine, and JU_INV_X1's while the spec check below ran. The vmargin and keeper lines before are ngspice alone on the decks of tt sample 1 of the clean-clone run of d2d91d3. The lines now are the bench commands on the header and netlist of that run's samples at tt, fs_cold and ss. The spec check now is ``signoff run signoff/jutrack.toml --only spec`` in the working copy with the bench code of c9b861a (its comments were reworded before the commit), while other simulations shared the machine, and before it is the wall time of the spec check in the clean-clone run of d2d91d3.
+The two characterisation lines were taken one after the other in this change, on an otherwise idle machine, with ``/usr/bin/time`` on ``python -m jutrack.char --cells JU_BSTTL_NAND2_X1`` at tt: 622 CPU s for the code of commit 8da4918 (93 decks) and 425 CPU s for this change. The event lines are the ngspice children of one ``run_event`` call each, in the same session. The leakage line is ngspice alone on the four sessions of the bench at tt (38.6 CPU s for JU_BSTTL_NAND2_X1, 31.1 for JU_STTL_NAND2_X1, 7.1 for the WDDL pair and 3.0 for ``sg13g2_and2_1``).
+
+In the run before this change the deck line (8.69 CPU s) and the characterisation of JU_BSTTL_NAND2_X1 (661 CPU s) were taken on an otherwise idle machine, and JU_INV_X1's while the spec check below ran. The vmargin and keeper lines before are ngspice alone on the decks of tt sample 1 of the clean-clone run of d2d91d3. The lines now are the bench commands on the header and netlist of that run's samples at tt, fs_cold and ss. The spec check now is ``signoff run signoff/jutrack.toml --only spec`` in the working copy with the bench code of c9b861a (its comments were reworded before the commit), while other simulations shared the machine, and before it is the wall time of the spec check in the clean-clone run of d2d91d3.
 
 Savings
 -------
+
+The characteriser runs the unmeasured steps of an event once. They ramp at 20 ps whatever the table's slew, so the state that they leave is the same for all five slews. A setup deck runs them up to 0.35 ns before the measured step and writes every node voltage with ``wrnodev``. One ngspice session then runs the five slews one after the other, each from those voltages (``.ic`` without ``uic``, so the operating point is forced to them and then released), and alters the measured input's source between runs. The setup is simulated once instead of five times, and the netlist and models are read twice instead of five times. Events without unmeasured steps (JU_INV_X1's) run from zero as before.
+
+Against the decks of commit 8da4918, on all four cells at tt and ss, every delay and slew of the Liberty files moved by 0.06 ps at most and every energy by 0.81 % at most. The figures of the decks themselves agree to 0.006 % (B_V events of JU_BSTTL_NAND2_X1 at ss, 30 ps). The larger energy moves are grid points where two side states have delays within a few fs of each other and the other one is now the slowest, which takes its energy. At tt the four cells took 1166 CPU s before and 798 after, at ss 803 after. ``tests/test_char.py`` compares the split decks with the whole protocol in one transient on the extracted JU_BSTTL_NAND2_X1 at tt, for a validity event (evaluation and precharge) and a data event at every load, within 0.5 ps and 1 %, with the 80 ps run altered from a 30 ps one. On a hand case whose node m is still charging when the measured input rises, the split run reads the same delay within 0.05 ps, and the same session started from a state file with m at 0 reads it more than 3 ps later.
+
+A shorter hold after each measured step does not pay. With 1.0 ns instead of 1.5 ns the characterisation at tt took 618 instead of 792 CPU s, but precharge energies moved by up to 3.6 % and data energies by up to 2 %, because the integration window cut the tail of the recharge.
+
 
 signoff runs a bench once for each corner that a row without samples names (the nominal run, with ``SIGNOFF_SEED`` empty) and once for each mismatch sample. Only the sampled rows read a sample's figures, and only the other rows read the nominal run's. The benches now simulate only what their run's rows read.
 
@@ -76,7 +87,7 @@ c9b861a takes 0.77 of the CPU time of c83344a, against the 0.5 that the budget w
 What does not reach its budget
 ------------------------------
 
-The characterisation is 4.9 times its budget, and no lever that we tried keeps the tables within 1 % or 0.5 ps of today's.
+The characterisation is 3.1 times its budget (7.1 CPU minutes for JU_BSTTL_NAND2_X1 at tt against 2.25), and no further lever that we tried keeps the tables within 1 % or 0.5 ps of today's.
 
 - Starting the unmeasured steps of an event together, with 0.7 ns (1.0 ns where S_V rises) before the measured step, took a validity deck from 5.6 to 4.2 ns and a data deck from 4.0 to 2.9 ns. On six events of both NAND2 cells (A_V_00, A_V_11, B_V_01, A_T_B_T, A_F_B_T, B_F_A_F) at the slews of 10 and 500 ps, at tt and ss, it moved the evaluation delays by up to 1.7 ps, the evaluation energy by 2 to 6 % and the data events' energy by 30 % and more. The inner stack nodes and n0 do not settle in 0.7 ns, so the state that the measured edge starts from depends on how long ago each rail rose. This is the history effect that the leakage study measures.
 - A larger step with a tighter truncation tolerance, with the crossings read on a cubic through the saved waveform instead of by linear interpolation between points, left errors of 0.5 to 1.4 ps in delay and 0.7 to 1.4 % in energy at caps of 20 to 50 ps (``trtol`` 0.1 to 0.3), on two events of JU_BSTTL_NAND2_X1 (A_V_01, A_T_B_F) at tt and three slews. The error is in the solution itself, not in reading it.
@@ -87,7 +98,9 @@ The vmargin bench needs about 3.3 CPU s a cell in each mismatch run (0.56 s of i
 Projection of the first release
 -------------------------------
 
-At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 83 CPU minutes of characterisation (11 for each triple-track cell and corner, the SABL cell counted as one), about 50 CPU minutes of spec check (vmargin 32, keeper 6, the SABL decision row 6, leakage 5, delay 2), and the rest of signoff and pytest (18 CPU minutes today for four cells), against the 80 CPU minutes of the plan for everything. That is about twice the budget, so the plan's characterisation and vmargin lines must change before the remaining cells land.
+At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 58 CPU minutes of characterisation (7.1 for each triple-track cell and corner, the SABL cell counted as one), about 61 CPU minutes of spec check (vmargin 32, leakage 15, keeper 6, the SABL decision row 6, delay 2) and the rest of signoff and pytest (18 CPU minutes for four cells in the run of c9b861a), about 137 CPU minutes against the 80 of the plan for everything. That is 1.7 times the budget, so the plan's characterisation, vmargin and leakage lines must change before the remaining cells land. The leakage line assumes that JU_BSTTL_XOR2_X1 and JU_SABL_AND2_X1 each cost about what JU_BSTTL_NAND2_X1 costs in the bench today (38.6 CPU s a corner).
+
+The vmargin cycle was tried shorter once more, on four mismatch samples at each of the six corners and both cells (48 runs). With 0.6 ns of evaluation in a 1.6 ns cycle the margins moved by 0.03 ps at most, but S_V crossed up to 0.52 ns after the last validity input at ss (sample 3), so a slower sample would fail its run; 0.4 and 0.5 ns failed at ss. Keeping 1.0 ns of evaluation in a 1.8 ns cycle moved the margins by up to 0.19 ps, because the precharge no longer finishes before the next cycle. Neither was taken.
 
 Earlier measurements
 --------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Row U2 comes from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows U1 and U2 come from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - low
      - The energy window was not defined, and the capacitor fault shows only in the recharge of n1.
      - An event is one cycle, the evaluation and the precharge that follows it.
-     - Not built yet. The capacitor fault and the energy hand check come with the leakage study.
+     - ``jutrack.leakage`` integrates the gate's VDD current over each 3 ns cycle, so the recharge in precharge is inside the event. ``tests/test_leakage.py`` checks the energy of an event on the kit's extracted AND2 against C VDD^2 of a 100 fF load. The capacitor fault is row U1.
    * - S1
      - medium
      - An XOR2 driving four NAND2 inputs can carry more load than the XOR2's largest table load, where vmargin was never simulated, and a margin of 25 ps at ss is about 15 ps at tt if ss is 1.7 times slower. A post-route check at ss alone passes such a net.
@@ -97,11 +97,16 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
      - The groups of the outputs that switch together carry equal shares of the event energy. ``[models] differs`` is not used, because it would drop the energy comparison for every cell. The finding itself did not hold, because signoff takes half of an event that switches two outputs (row E1).
      - ``tests/test_energy.py``: the shares of a validity event against a second ngspice run of the supply energy, separately for evaluation and precharge, and a single-output data event against the same run, each within 5 %. signoff 1.6c passed the split items at tt and ss. At tt the S_T group from A_V is 50.4 fJ, and signoff printed 101.2 fJ for the whole event and judged a pass. In probe configurations with that group scaled by 0.25 and by 4, the item failed. On the redrawn cell the S_T and S_F items still pass. The S_V item that failed is row E1.
+   * - U1
+     - high
+     - Only class 11 discharges n1, so a 1 fF capacitor there adds 1.44 fJ to four of the 16 events. A redesigned cell that passes ``nsd_bsttl_nand2`` with class 11 at 149.4 fJ and the other classes at 150.2 fJ goes from NSD 0.231 % to 0.184 % with the capacitor, so the fault lowers NSD and is never caught. Adding E to one class lowers sigma whenever that class lies more than 0.375 E below the mean.
+     - The capacitor is 2 fF. A cell that passes the row cannot have class 11 that far below the mean, and the added 2.9 fJ alone gives a sigma of about 1.2 fJ, so the copy fails the row. The report gives the NSD with the capacitor on n1 and on n2.
+     - Not caught yet, because the clean cell misses ``nsd_bsttl_nand2`` (0.461 at tt) and a fault can only be caught on a row that passes. The layout patch and its ``[[fault]]`` entry stand in ``signoff/pending``. With 2 fF added to the extracted netlist the leakage bench gave NSD 1.352 % on n1 and 1.673 % on n2 at tt, against 1.324 % clean (``doc/studies/leakage.rst``).
    * - U2
      - high
      - The budget of 100 CPU minutes came to 63 to 70 minutes on two cores with the measured spread between runs. It counted the single-core steps at half their time, had no line for the leakage, delay and hold rows or the fault re-simulation, and ran the leakage study twice. One keysub4 cycle of 31 cells costs about 7.4 CPU minutes at the vmargin bench's rate.
      - 80 CPU minutes in parallel and 8 minutes on one core, with a quarter for the spread, give 60 minutes on two cores. Every unit and step has a line, the leakage bench runs once inside signoff, and one block cycle is measured before the CI part of the synthesis study is sized.
-     - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is about twice the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characterisation (4.9 times its unit budget) and the vmargin bench with every triple-track cell (about twice) are not within budget, with the measurements in ``doc/budget.rst``. The leakage bench and the block cycle are not built yet.
+     - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is about twice the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characteriser runs the unmeasured steps of an event once and hands their node voltages to one session of all five slews, and ``tests/test_char.py`` compares that with the whole protocol in one transient. The characterisation (3.1 times its unit budget), the vmargin bench with every triple-track cell (about twice) and the leakage bench (1.6 times) are not within budget, with the measurements in ``doc/budget.rst``. The block cycle is not built yet.
    * - E1
      - medium
      - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. The review of c83344a reported probes showing that signoff halves an event that switches two outputs, as our split does (we did not repeat them): S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.

@@ -1,7 +1,7 @@
 Studies
 =======
 
-None of the studies is built yet. Each stands in ``signoff/pending``. This note holds the rules that the studies must keep, so that they are written in before the code.
+The leakage bench is built and described in ``doc/studies/leakage.rst``. Mutual information, the mismatch study and the synthesis study are not built yet and stand in ``signoff/pending``. This note holds the rules that the studies must keep, so that they are written in before the code.
 
 Synthesis study, post-route validity check
 ------------------------------------------

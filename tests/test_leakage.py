@@ -1,0 +1,158 @@
+import statistics
+from pathlib import Path
+
+import pytest
+
+from jutrack import spice
+from jutrack.leakage import bench, figures
+from jutrack.leakage.__main__ import RATIOS, kit_ports
+
+VDD = 1.2
+
+
+# SCHEDULE AND FIGURES
+
+def test_every_pair_of_classes_is_one_history_event():
+    cycles, history, paper = figures.schedule()
+    assert len(history) == 16 and len(set(history.values())) == 16
+    for (previous, cls), k in history.items():
+        assert cycles[k] == (cls, "A") and cycles[k - 1][0] == previous
+    for cls in figures.CLASSES:
+        a, b = paper[(cls, "A")], paper[(cls, "B")]
+        assert cycles[a] == (cls, "A") and cycles[b] == (cls, "B")
+        assert cycles[a - 1][0] == cycles[b - 1][0], "the two orders of a class follow the same class"
+
+
+def test_history_matrix_of_a_stub_with_known_energies():
+    """Energy 100 + 10 * previous + class for each cycle: each matrix entry must be its own pair's."""
+    cycles, history, paper = figures.schedule()
+    index = {cls: k for k, cls in enumerate(figures.CLASSES)}
+    energies = [100.0] + [100 + 10 * index[cycles[k - 1][0]] + index[cycles[k][0]] for k in range(1, len(cycles))]
+    out = figures.summary(energies, history, paper)
+    for p in figures.CLASSES:
+        for c in figures.CLASSES:
+            assert out[f"e{p}_{c}_fj"] == 100 + 10 * index[p] + index[c]
+    values = [100 + 10 * i + j for i in range(4) for j in range(4)]
+    assert out["mean_fj"] == pytest.approx(statistics.fmean(values))
+    assert out["ned_pct"] == pytest.approx(100 * 33 / 133)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0, 4.0], [4.0, 3.0, 2.0, 1.0], [2.0, 4.0, 1.0, 3.0]])
+def test_nsd_and_ned_by_hand_in_any_order(values):
+    # mean 2.5, population sigma sqrt(1.25); NED (4 - 1) / 4
+    assert figures.nsd(values) == pytest.approx(1.25 ** 0.5 / 2.5, rel=1e-12)
+    assert figures.ned(values) == pytest.approx(0.75, rel=1e-12)
+
+
+def test_figures_refuse_what_they_cannot_judge():
+    with pytest.raises(figures.FigureError):
+        figures.nsd([5.0])
+    with pytest.raises(figures.FigureError):
+        figures.nsd([-1.0, -2.0])
+    with pytest.raises(figures.FigureError):
+        figures.ned([0.0, -1.0])
+    with pytest.raises(figures.FigureError, match="reference"):
+        figures.ratio(1.0, 0.0, "bsttl_nand2_nsd_ratio")
+
+
+def test_a_missing_class_fails():
+    _, history, _ = figures.schedule()
+    energies = {pair: 1.0 for pair in history if pair[1] != "10"}
+    with pytest.raises(figures.FigureError, match="no event for 00 then 10"):
+        figures.matrix(energies)
+
+
+def test_a_short_energy_list_fails():
+    _, history, paper = figures.schedule()
+    with pytest.raises(figures.FigureError, match="cycle energies"):
+        figures.summary([1.0] * 20, history, paper)
+
+
+def test_ratios_are_the_locked_figures():
+    assert set(RATIOS) == {"bsttl_nand2_nsd_ratio", "bsttl_nand2_ned_ratio", "bsttl_sttl_nsd_ratio"}
+    assert RATIOS["bsttl_sttl_nsd_ratio"] == ("bsttl_nand2", "sttl_nand2", "nsd_pct")
+
+
+# TRACE AND MEASUREMENTS
+
+def write_trace(path, currents):
+    path.write_text("".join(f" {k * bench.GRID:.6e}  {i:.6e}\n" for k, i in enumerate(currents)))
+
+
+def test_trace_energy_by_hand(tmp_path):
+    """1 mA drawn for one cycle of 3 ns at 1.2 V is 3.6 pJ; the next cycle draws nothing after
+    its first point, so it gets the half step of 1 mA into 0 that the trapezoid rule reads."""
+    per = round(bench.PERIOD / bench.GRID)
+    write_trace(tmp_path / "t.txt", [-1e-3] * (per + 1) + [0.0] * per)
+    times, currents = bench.read_trace(tmp_path / "t.txt", 2)
+    first, second = bench.trace_energies(times, currents, VDD)
+    assert first == pytest.approx(3600.0, rel=1e-9)
+    assert second == pytest.approx(0.5e-3 * bench.GRID * VDD * 1e15, rel=1e-9)
+
+
+def test_a_garbled_trace_fails(tmp_path):
+    per = round(bench.PERIOD / bench.GRID)
+    write_trace(tmp_path / "t.txt", [0.0] * (per + 1))
+    text = (tmp_path / "t.txt").read_text().splitlines()
+    text[7] = " 7.0e-11  nan-ish"
+    (tmp_path / "t.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(figures.FigureError, match=":8: not a time and a current"):
+        bench.read_trace(tmp_path / "t.txt", 1)
+
+
+def test_a_short_or_missing_trace_fails(tmp_path):
+    per = round(bench.PERIOD / bench.GRID)
+    write_trace(tmp_path / "t.txt", [0.0] * per)
+    with pytest.raises(figures.FigureError, match="points"):
+        bench.read_trace(tmp_path / "t.txt", 1)
+    with pytest.raises(figures.FigureError, match="no trace"):
+        bench.read_trace(tmp_path / "none.txt", 1)
+
+
+def test_an_uneven_grid_fails(tmp_path):
+    per = round(bench.PERIOD / bench.GRID)
+    (tmp_path / "t.txt").write_text("".join(f"{k * bench.GRID * (1.01 if k > 5 else 1):.6e} 0\n"
+                                            for k in range(per + 1)))
+    with pytest.raises(figures.FigureError, match="step"):
+        bench.read_trace(tmp_path / "t.txt", 1)
+
+
+def test_a_failed_measurement_fails():
+    with pytest.raises(figures.FigureError, match="q1 is missing"):
+        bench.energies({"q0": [-1e-13]}, 2, VDD)
+
+
+# ON THE KIT'S EXTRACTED AND2
+
+def kit_run(tmp_path, extra=""):
+    kit = kit_ports("build/extracted")
+    head = spice.header("tt", VDD, 25) + "".join(f".include {p}\n" for p, _ in kit.values()) + extra
+    return bench.run("kit_and2", head, VDD, kit[bench.KIT_AND][1], tmp_path)
+
+
+def test_event_energy_against_c_vdd_squared(tmp_path):
+    """100 fF more on the AND2's output adds C VDD^2 = 144 fJ to each event in which X rises
+    and nothing where X stays low or falls; half of it or twice it would be a wrong window or
+    sign. A changes first, so where it rises while B is still 1 and B then falls, X glitches
+    and takes part of C VDD^2; those events are left out."""
+    cycles, history, _ = figures.schedule()
+    plain = kit_run(tmp_path / "plain")
+    loaded = kit_run(tmp_path / "loaded", "cextra s 0 100f\n")
+    rises = stays = 0
+    for (previous, cls), k in history.items():
+        added = loaded[k] - plain[k]
+        between = cls[0] + previous[1]          # A has changed, B not yet
+        if cls == "11" and previous != "11":
+            assert added == pytest.approx(100e-15 * VDD ** 2 * 1e15, rel=0.03), (previous, cls)
+            rises += 1
+        elif between != "11" or previous == "11":
+            assert abs(added) < 3.0, (previous, cls)
+            stays += 1
+    assert (rises, stays) == (3, 12)
+
+
+def test_a_trace_that_disagrees_with_the_integrals_fails(tmp_path, monkeypatch):
+    real = bench.trace_energies
+    monkeypatch.setattr(bench, "trace_energies", lambda *args: [2 * e for e in real(*args)])
+    with pytest.raises(figures.FigureError, match="on the trace"):
+        kit_run(tmp_path)

@@ -13,7 +13,7 @@ Every cell sits on our own 5.04 um site, `JuSite`, and is drawn by our own KLayo
 | JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 125.80 um2 |
 | JU_STTL_NAND2_X1 | triple-track NAND2 with the asymmetric STTL pull-down, the reference for the balanced cell | 104.03 um2 |
 
-The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is not built yet stands in `signoff/pending`.
+The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is not built yet stands in `signoff/pending`. The leakage bench (`jutrack/leakage`, `doc/studies/leakage.rst`) measures the energy, NSD and NED of the precharge cells against the WDDL pair at every corner, inside signoff's spec check.
 
 ## Set up and run
 
@@ -41,4 +41,4 @@ The chip machine image provides KLayout, Magic, Netgen, ngspice, OpenROAD, OpenR
 | `block/` | OpenROAD flow and the cellwall block, see `doc/block.rst` |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | template, design review, cell datasheets |
+| `doc/` | template, design review, budget, cell datasheets, studies |
