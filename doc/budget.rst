@@ -68,21 +68,21 @@ balance_s_t_s_f             0.0283 fF                        0.0283 fF
 Clean-clone runs
 ----------------
 
-The two runs below were made one after the other on the same eight-core machine with nothing else running, each a fresh clone with an empty HOME under ``/usr/bin/time -v bash .ci/run``. The run of c83344a fails at signoff's lock check only, because its copy of the limits predates the leakage rows. Every other check ran.
+Each pair of runs below was made one after the other on the same eight-core machine with nothing else running, each a fresh clone with an empty HOME under ``/usr/bin/time -v bash .ci/run``. The runs of c83344a fail at signoff's lock check only, because its copy of the limits predates the leakage rows. Every other check ran. The two pairs were made in different sessions, and c83344a took 120.5 CPU minutes in the first and 92.0 in the second, so only figures within a pair compare.
 
-=========================== ===================== =====================
-                            c83344a               c9b861a
-=========================== ===================== =====================
-wall time                   19 min 18 s           16 min 10 s
-CPU time                    120.5 CPU min         92.7 CPU min
-install                     14 s                  14 s, 0.2 CPU min
-library                     365 s                 359 s, 43.4 CPU min
-place and route             43 s                  42 s, 0.8 CPU min
-pytest                      76 s                  125 s, 2.5 CPU min
-signoff                     656 s                 424 s, 45.9 CPU min
-=========================== ===================== =====================
+=========================== ===================== ===================== ===================== =====================
+                            c83344a               c9b861a               c83344a               e53fbff
+=========================== ===================== ===================== ===================== =====================
+wall time                   19 min 18 s           16 min 10 s           14 min 47 s           15 min 9 s
+CPU time                    120.5 CPU min         92.7 CPU min          92.0 CPU min          82.0 CPU min
+install                     14 s                  14 s, 0.2 CPU min     10 s                  12 s, 0.2 CPU min
+library                     365 s                 359 s, 43.4 CPU min   258 s                 214 s, 23.6 CPU min
+place and route             43 s                  42 s, 0.8 CPU min     42 s                  42 s
+pytest                      76 s                  125 s, 2.5 CPU min    66 s                  156 s, 3.0 CPU min
+signoff                     656 s                 424 s, 45.9 CPU min   509 s                 481 s, 54.6 CPU min
+=========================== ===================== ===================== ===================== =====================
 
-c9b861a takes 0.77 of the CPU time of c83344a, against the 0.5 that the budget work asked for. It also characterises the S_V-alone events and holds at the tight tolerance, which c83344a did not. On two cores it comes to about 47 minutes, and with a quarter for the spread to about 59. The library step is the characterisation almost whole, and the signoff step is about 31 CPU minutes of spec check (the ``--only spec`` run above) and 15 of the other checks and the two faults.
+c9b861a took 0.77 of the CPU time of c83344a in the first pair, and e53fbff 0.89 in the second, against the 0.5 that the budget work asked for. e53fbff carries more than c83344a did: the S_V-alone events, the holds at the tight tolerance, and the leakage bench, which adds about 8 CPU minutes to the spec check (six corners at 80 CPU s). Without the leakage bench the ratio is about 0.80. The library step is the characterisation almost whole and fell from 43.4 to 23.6 CPU minutes between c9b861a and e53fbff. On two cores e53fbff comes to about 43 minutes, and with a quarter for the spread to about 54.
 
 What does not reach its budget
 ------------------------------

@@ -106,7 +106,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - The budget of 100 CPU minutes came to 63 to 70 minutes on two cores with the measured spread between runs. It counted the single-core steps at half their time, had no line for the leakage, delay and hold rows or the fault re-simulation, and ran the leakage study twice. One keysub4 cycle of 31 cells costs about 7.4 CPU minutes at the vmargin bench's rate.
      - 80 CPU minutes in parallel and 8 minutes on one core, with a quarter for the spread, give 60 minutes on two cores. Every unit and step has a line, the leakage bench runs once inside signoff, and one block cycle is measured before the CI part of the synthesis study is sized.
-     - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is about twice the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characteriser runs the unmeasured steps of an event once and hands their node voltages to one session of all five slews, and ``tests/test_char.py`` compares that with the whole protocol in one transient. The characterisation (3.1 times its unit budget), the vmargin bench with every triple-track cell (about twice) and the leakage bench (1.6 times) are not within budget, with the measurements in ``doc/budget.rst``. The block cycle is not built yet.
+     - ``doc/budget.rst`` holds the cost of every unit measured on this build, with the run named, and the projection of the first release, which is 1.7 times the budget. ``.ci/run`` prints the wall time and CPU seconds of every step. The keeper and vmargin benches simulate only what their run's rows read, and ``tests/test_benches.py`` compares each with the run it replaces. The characteriser runs the unmeasured steps of an event once and hands their node voltages to one session of all five slews, and ``tests/test_char.py`` compares that with the whole protocol in one transient. The characterisation (3.1 times its unit budget), the vmargin bench with every triple-track cell (about twice) and the leakage bench (1.6 times) are not within budget, with the measurements in ``doc/budget.rst``. The block cycle is not built yet.
    * - E1
      - medium
      - signoff's energy item on S_V from B_V of JU_BSTTL_NAND2_X1 failed at 74.42 fJ against events of 105.8 to 152.3 fJ, and ``signoff/pending`` blamed signoff with a ``tool:`` row. The review of c83344a reported probes showing that signoff halves an event that switches two outputs, as our split does (we did not repeat them): S_T's group from A_V passed at 73.25 fJ against a 148.6 fJ event, still passed with S_V's groups from A_V scaled to 1 % in a copy of the typical Liberty, and failed with its own group halved to 36.63 fJ. The miss was the side state with both rails of the other pair at 0, which ``legal`` allows. S_V switches alone there (105.8 fJ), while a group without ``when`` booked half of the events in which a data output switches too.
