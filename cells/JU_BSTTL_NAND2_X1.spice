@@ -30,19 +30,19 @@ MP2 n2 V VDD VDD sg13_lv_pmos w=1.90u l=0.13u ng=2 m=1
 * footer
 MF n0 V VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6 m=1
 
-* pull-down network, n1 side: (A_T, B_T) and dummies (A_T, A_F), (B_T, B_F)
-M1A n1 B_T x1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-M1B x1 A_T n0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+* pull-down network, n1 side: (A_T, B_T) and dummies (A_T, A_F), (B_T, B_F), each pair in the order of the layout
+M1A n1 A_T x1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+M1B x1 B_T n0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M2A n0 A_T x2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M2B x2 A_F n1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M3A n1 B_F x3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M3B x3 B_T n0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 
-* pull-down network, n2 side: (A_T, B_F), (A_F, B_T), (A_F, B_F)
-M4A n0 A_T x4 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-M4B x4 B_F n2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-M5A n2 A_F x5 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-M5B x5 B_T n0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+* pull-down network, n2 side: (A_T, B_F), (A_F, B_T), (A_F, B_F), each pair in the order of the layout
+M4A n0 B_F x4 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+M4B x4 A_T n2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+M5A n2 B_T x5 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+M5B x5 A_F n0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M6A n0 B_F x6 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 M6B x6 A_F n2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 

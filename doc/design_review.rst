@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows U1 and U2 come from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project.
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows U1 and U2 come from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project. Rows G1 to G9 come from the two design reviews of the balance redesign of JU_BSTTL_NAND2_X1, each made before any drawing by one helper who had no part in the proposal and was given the plan, the locked limits and the proposal with its schematic. Each ran signoff's simulation mode on the proposed and the unchanged schematic (leakage at six corners, keeper and vmargin with 30 samples at six corners, delay at tt) and the leakage bench on the extracted cell with the change added to its netlist. Their runs are not kept in the project. Row U3 is the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,56 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - Only class 11 discharges n1, so a 1 fF capacitor there adds 1.44 fJ to four of the 16 events. A redesigned cell that passes ``nsd_bsttl_nand2`` with class 11 at 149.4 fJ and the other classes at 150.2 fJ goes from NSD 0.231 % to 0.184 % with the capacitor, so the fault lowers NSD and is never caught. Adding E to one class lowers sigma whenever that class lies more than 0.375 E below the mean.
      - The capacitor is 2 fF. A cell that passes the row cannot have class 11 that far below the mean, and the added 2.9 fJ alone gives a sigma of about 1.2 fJ, so the copy fails the row. The report gives the NSD with the capacitor on n1 and on n2.
      - Not caught yet, because the clean cell misses ``nsd_bsttl_nand2`` (0.461 at tt) and a fault can only be caught on a row that passes. The layout patch and its ``[[fault]]`` entry stand in ``signoff/pending``. With 2 fF added to the extracted netlist the leakage bench gave NSD 1.352 % on n1 and 1.673 % on n2 at tt, against 1.324 % clean (``doc/studies/leakage.rst``).
+   * - U3
+     - medium
+     - In a chain V falls before the data rails, so in class 11 the pair (A_T, B_T) is still open when precharge starts. A reset device from n0 to VSS on !V then joins the precharge pmos to VSS through that pair, holds n1 below its inverter's threshold until the inputs fall, and draws a crowbar current that NSD hides, because it is the same in every class.
+     - The reset level must be one that the open pair cannot short, or the reset must wait for every input rail to be 0. keeper_release and the characteriser's precharge decks drop V while a pair is open. The leakage report prints mean energy beside NSD.
+     - The committed cell has no reset device (rows G1 and G6). keeper_release drops V 0.2 ns before the data rails of the open pair, and every validity event of the characteriser drops V with its data rails still set. The review of attempt 2 measured n2 crossing its threshold 44 to 53 ps after V fell at tt with the always-on device, against 45 to 53 ps without it. ``doc/studies/leakage.rst`` gives the mean energy of every cell beside NSD and NED.
+   * - G1
+     - high
+     - Attempt 1, a pmos of 1.90 um from n0 to VDD on V, leaves n0 high at the start of every evaluation, which the footer must discharge first. On the schematic vmargin_bsttl_nand2 fell to 5.46 ps at fs_cold (sample 23), keeper_write rose to 104.27 ps at ss (22 of 30 samples over 100 ps) and delay_bsttl_nand2 rose by 0.17, which on the layout's 2.764 would miss 2.78.
+     - The n0 pull-up was not drawn. Our nominal probes of 0.3, 0.6 and 1.0 um on the extracted cell gave delay ratios of 2.863 to 2.888 and keeper writes of 101.9 to 103.8 ps at ss, so no width keeps those rows.
+     - The probes of attempt 1 in the datasheet's Balance section.
+   * - G2
+     - high
+     - Attempt 1 still missed all three leakage rows. The extracted estimate gave nsd_bsttl_nand2 0.210 to 0.259, ned_bsttl_nand2 0.290 to 0.331 and nsd_bsttl_sttl 0.835 at ss, at 12 to 13 % more energy.
+     - As G1.
+     - As G1.
+   * - G3
+     - medium
+     - Attempt 1 raised the largest data input capacitance by 0.35 fF on the schematic, which four data loads take out of the 1.34 fF of room of vmargin_load_bsttl_nand2.
+     - As G1.
+     - As G1.
+   * - G4
+     - high
+     - Attempt 2, one footer finger turned into an always-on nmos (1.00/1.00 um, gate at VDD), still missed nsd_bsttl_nand2 and ned_bsttl_nand2 at every corner (0.273 to 0.351 and 0.388 to 0.447 on the extracted estimate) and nsd_bsttl_sttl at ss (0.947).
+     - Not drawn. Attempt 3 changes only the order of the gates within the pairs, chosen with the leakage bench on the extracted cell.
+     - signoff's spec check of attempt 3, in the datasheet's Balance section.
+   * - G5
+     - medium
+     - The always-on device conducts whenever the data rails are set while V is still low, which is the start of every evaluation: about 70 uA at tt and 35 uA at ss, through the precharge pmos and the open pair. A stage that waits with its data set draws it statically, and no Liberty leakage state records it. Most of the 6.4 % of added energy is this current.
+     - As G4. The committed cell has no always-on device.
+     - As G4.
+   * - G6
+     - high
+     - With the always-on device the characteriser's leakage window before a rising validity input holds the crowbar current, so the rising groups would lose about 0.13 pJ and the falling groups gain about as much.
+     - As G5.
+     - As G4.
+   * - G7
+     - medium
+     - The locked rows judge the 16 history events, which all have A first. With attempt 2, NSD over the paper's eight events (both orders) moved only from 1.92 to 1.88 %, because classes 00 and 01 with B first cost about 5 fJ more than 10 and 11.
+     - The leakage study prints NSD and NED over the paper's eight events beside the rows, and the datasheet gives them for every attempt.
+     - ``doc/studies/leakage.rst`` and the datasheet's Balance section.
+   * - G8
+     - medium
+     - A 1.00 um long gate at the rightmost footer position breaks the mirror symmetry of the stack about its centre column and adds about two sites.
+     - As G4. Attempt 3 keeps the strip, its columns and its wiring, and changes which level each pair gate is taken to.
+     - signoff's drc, lvs and ``balance_n1_n2`` on attempt 3.
+   * - G9
+     - low
+     - The unchanged schematic already misses vmargin_bsttl_nand2 (18.92 ps at fs_cold sample 20) while the layout passes, so schematic figures are only compared with each other.
+     - The attempts are judged on the extracted cell.
+     - signoff's spec check on the extracted cell.
    * - U2
      - high
      - The budget of 100 CPU minutes came to 63 to 70 minutes on two cores with the measured spread between runs. It counted the single-core steps at half their time, had no line for the leakage, delay and hold rows or the fault re-simulation, and ran the leakage study twice. One keysub4 cycle of 31 cells costs about 7.4 CPU minutes at the vmargin bench's rate.
