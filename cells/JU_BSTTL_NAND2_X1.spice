@@ -16,7 +16,7 @@ MSNB vx2 B_V VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MSPA SB A_V VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MSPB SB B_V VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MSN0 sc0 SB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-MSP0 sc0 SB VDD VDD sg13_lv_pmos w=0.95u l=0.36u ng=1 m=1
+MSP0 sc0 SB VDD VDD sg13_lv_pmos w=0.95u l=0.35u ng=1 m=1
 MSC VSS sc0 VSS VSS sg13_lv_nmos w=1.00u l=0.50u ng=1 m=1
 MSN1 sc1 sc0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 MSP1 sc1 sc0 VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2 m=1

@@ -91,7 +91,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - A chain of triple-track cells moves at the pace of S_V. The data path could meet its bound while the chain stays many times slower than the WDDL pair, because the S_V path was only a stretch row.
      - ``delay_validity_bsttl_nand2`` binds, at 3.6 times the pair, the data bound with 30 % for the margin that vmargin needs.
-     - ``jutrack.benches.delay`` in signoff's spec check at tt, with ``tests/test_delay.py`` (stub chains against RC hand values, the worst output picked in both orders, missing measurements and a garbled netlist). The data row is met at 2.764. The S_V row is missed at 3.616 and stands in ``signoff/pending``.
+     - ``jutrack.benches.delay`` in signoff's spec check at tt, with ``tests/test_delay.py`` (stub chains against RC hand values, the worst output picked in both orders, missing measurements and a garbled netlist). The data row is met at 2.764 on the redrawn cell and at 2.744 after the balance redesign. The S_V row was missed at 3.616 and is met at 3.579 since balance attempt 4 (datasheet, Balance).
    * - T3
      - medium
      - Where one input event switches two outputs, the smaller of two groups that sum to the event energy is at most half of it, while signoff's energy item wants each group within a factor of 1.35 of the whole event. The split items can never pass.
@@ -181,7 +181,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - vmargin rested on the capacitance of the slow node sc0, which the schematic did not set. Splitting the first output inverter's nmos into the two fingers that the floorplan needed lowered vmargin at fs_cold from 64.0 to 49.9 ps, and with every finger count of the floorplan 6 of 30 samples fell below 20 ps (8.3 ps at worst). Each fF on sc0 moved vmargin by about 34 ps.
      - sc0 carries a gate capacitor of its own (nmos 1.00/0.50 um with source and drain at VSS), the slow pmos is 0.95/0.36 um instead of 0.30/0.30 um, and the sizes were set on the extracted layout, not on a schematic with lumped wiring.
-     - signoff's vmargin row with 30 samples at six corners on the extracted cell: 25.2 ps at worst (fs_cold sample 30), met with 5.2 ps of room.
+     - signoff's vmargin row with 30 samples at six corners on the extracted cell: 25.2 ps at worst (fs_cold sample 30) on the redrawn cell, and 29.5 ps (fs_cold sample 9) after the balance redesign, with the slow pmos at 0.35 um.
    * - F2
      - high
      - keeper_write at ss missed by one sample (101.4 ps, seed 29), and on n1, which the row does not measure, 5 of 30 samples exceeded 100 ps.
@@ -196,7 +196,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - ``delay_validity_bsttl_nand2`` had no margin, 3.59 against 3.6, and 0.25 fF of wire on each node of the S_V branch took it to 3.70.
      - The reference is the pair's delay in the same run, as the row defines. The slow pmos of the output branch was set on the extracted cell so that vmargin keeps its 30 samples above 20 ps at fs_cold. The 3.5 that the review asked for was not reached, because every ps taken off the S_V rise comes off that margin.
-     - signoff's delay row at tt: 3.616, missed, in ``signoff/pending`` after three attempts.
+     - signoff's delay row at tt: 3.616, missed after three attempts of the redraw, then met at 3.579 by balance attempt 4, whose gate order had left vmargin 8 ps more room (vmargin 29.5 ps at worst, fs_cold sample 9).
    * - F5
      - medium
      - 36 fF missed the max_capacitance rule in the data-arc state: C(A_T) was 6.51 fF at tt and C(B_T) 6.75 fF at fs_cold on the schematic.

@@ -65,7 +65,7 @@ evaluation inverter pmos       3.80        0.13     4       of precharge gate
 output NAND2 nmos              0.40        0.13     1
 output NAND2 pmos              0.95        0.13     1
 first inverter nmos            1.00        0.13     1       S_V falls early
-first inverter pmos            0.95        0.36     1       S_V rises late; set for vmargin at fs_cold
+first inverter pmos            0.95        0.35     1       S_V rises late; set for vmargin at fs_cold
 gate capacitor on sc0          1.00        0.50     1       nmos with source and drain at VSS
 second inverter nmos, pmos     1.00, 1.60  0.13     1, 2
 output inverter nmos, pmos     1.00, 1.60  0.13     1, 2
@@ -83,40 +83,40 @@ Validity order and keeper
 
 ``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair, and the droop of n1 at its lowest point during 1 us of evaluation for the two classes that open no n1 pair.
 
-signoff runs both benches with 30 mismatch samples at each of the six corners, and the hold at ss, sf_hot and fs_hot without samples. The figures below are the least vmargin, the greatest write and release and the greater hold droop at each corner, from ``spec/values.csv`` of ``signoff run signoff/jutrack.toml`` on the final sizes.
+signoff runs both benches with 30 mismatch samples at each of the six corners, and the hold at ss, sf_hot and fs_hot without samples. The figures below are the least vmargin, the greatest write and release and the greater hold droop at each corner, from ``spec/values.csv`` of ``signoff run signoff/jutrack.toml`` on balance attempt 4 (the committed cell, see Balance).
 
 ========== ============ ============ ============== ===========
 corner     vmargin      write        release        hold droop
 ========== ============ ============ ============== ===========
-tt         42.5 ps      60.1 ps      57.6 ps
-ss         63.5 ps      96.3 ps      87.9 ps        0.35 %
-sf_cold    48.6 ps      83.6 ps      65.0 ps
-sf_hot     76.7 ps      80.9 ps      66.5 ps        0.42 %
-fs_cold    25.2 ps      76.8 ps      74.8 ps
-fs_hot     53.2 ps      74.9 ps      77.1 ps        0.43 %
+tt         43.0 ps      59.1 ps      55.5 ps
+ss         65.6 ps      95.5 ps      85.4 ps        0.34 %
+sf_cold    49.7 ps      82.6 ps      62.8 ps
+sf_hot     76.2 ps      79.9 ps      63.8 ps        0.40 %
+fs_cold    29.5 ps      75.7 ps      72.5 ps
+fs_hot     55.2 ps      73.8 ps      74.1 ps        0.41 %
 bound      >= 20 ps     <= 100 ps    <= 100 ps      <= 10 %
 ========== ============ ============ ============== ===========
 
-Every row passes. keeper_write has the least room, 3.7 ps at ss sample 14, and vmargin 5.2 ps at fs_cold sample 30.
+Every row passes. keeper_write has the least room, 4.5 ps at ss sample 14, and vmargin 9.5 ps at fs_cold sample 9.
 
-The hold column comes from the clean-clone ``.ci/run`` of commit d2d91d3, after the holds moved to a transient of their own at ``trtol=0.005``. Before that they read 0.62, 0.99 and 0.75 %. A probe deck at sf_hot (nominal, not kept in the project) with a 20 ps step cap gave 0.15 and 0.42 % for the two holds after the writes, and 0.33 and 0.42 % from the precharged operating point, against 0.17 and 0.42 % and 0.33 and 0.42 % at the tight tolerance and 0.91 and 0.99 % at ngspice's default. The default step read n1 too low, and the start from the operating point reads the first hold deeper than the start after the writes.
+The holds run in a transient of their own at ``trtol=0.005`` (since commit d2d91d3). Before that they read 0.62, 0.99 and 0.75 %. A probe deck at sf_hot (nominal, not kept in the project) with a 20 ps step cap gave 0.15 and 0.42 % for the two holds after the writes, and 0.33 and 0.42 % from the precharged operating point, against 0.17 and 0.42 % and 0.33 and 0.42 % at the tight tolerance and 0.91 and 0.99 % at ngspice's default. The default step read n1 too low, and the start from the operating point reads the first hold deeper than the start after the writes.
 
 Delay against the WDDL pair
 ---------------------------
 
-``jutrack.benches.delay`` runs three chains of four extracted gates in one ngspice run at tt: JU_BSTTL_NAND2_X1 with each cell's S_T, S_F and S_V on the next cell's A_T, A_F and A_V and B held at 1, ``sg13g2_and2_1`` with B at 1 and ``sg13g2_or2_1`` with B at 0. The delays are those of the third gate, from its input at VDD/2 to its output at VDD/2. The figures are those that the bench printed in the same signoff run (``spec/delay/tt/command.log``).
+``jutrack.benches.delay`` runs three chains of four extracted gates in one ngspice run at tt: JU_BSTTL_NAND2_X1 with each cell's S_T, S_F and S_V on the next cell's A_T, A_F and A_V and B held at 1, ``sg13g2_and2_1`` with B at 1 and ``sg13g2_or2_1`` with B at 0. The delays are those of the third gate, from its input at VDD/2 to its output at VDD/2. The figures are those that the bench printed in the same signoff run (``spec/delay/tt/command.log``) on balance attempt 4.
 
 ============================ ============ ============ ==========
 path                         rise         fall         mean
 ============================ ============ ============ ==========
-A_V to S_F                   184.9 ps     198.2 ps     191.6 ps
-A_V to S_T                   183.1 ps     195.0 ps     189.1 ps
-A_V to S_V                   343.7 ps     157.5 ps     250.6 ps
+A_V to S_F                   183.5 ps     195.3 ps     189.4 ps
+A_V to S_T                   183.1 ps     197.2 ps     190.2 ps
+A_V to S_V                   339.2 ps     156.9 ps     248.0 ps
 ``sg13g2_and2_1`` A to X     69.1 ps      57.2 ps      63.1 ps
 ``sg13g2_or2_1`` A to X      58.6 ps      92.3 ps      75.5 ps
 ============================ ============ ============ ==========
 
-The WDDL pair's delay is the mean of the four kit delays, 69.3 ps. The data path is 2.764 times that (``delay_bsttl_nand2``, bound 2.78, met) and S_V 3.616 times (``delay_validity_bsttl_nand2``, bound 3.6, missed and in ``signoff/pending``). In the chain A_V rises with a 37 ps slew and falls with a 28 ps slew.
+The WDDL pair's delay is the mean of the four kit delays, 69.3 ps. The data path is 2.744 times that (``delay_bsttl_nand2``, bound 2.78, met) and S_V 3.579 times (``delay_validity_bsttl_nand2``, bound 3.6, met). In the chain A_V rises with a 37 ps slew and falls with a 28 ps slew.
 
 Attempts
 --------
@@ -144,7 +144,47 @@ attempt  change                                                    sites   write
 
 Write, release and vmargin are the worst values over the corners (nominal devices for attempts 2 and 3a, 30 samples for attempts 0 and 3). data and S_V are the two delay ratios at tt.
 
-Attempt 2 measured the load only on A_T (9.67 fF), and 44 fF left no room for the 10.48 fF that A_F reached once every data input was measured. The wider forward pmos of attempt 3a bought back part of the vmargin that the heavier load took. In attempt 3 the slow pmos was set so that vmargin keeps its 30 samples above 20 ps at fs_cold. Attempt 4a shows the trade: 10 nm less on the slow pmos met the S_V delay row (3.579) and lost vmargin at fs_cold sample 16 (18.6 ps), so attempt 4 went back to 0.36 um.
+Attempt 2 measured the load only on A_T (9.67 fF), and 44 fF left no room for the 10.48 fF that A_F reached once every data input was measured. The wider forward pmos of attempt 3a bought back part of the vmargin that the heavier load took. In attempt 3 the slow pmos was set so that vmargin keeps its 30 samples above 20 ps at fs_cold. Attempt 4a shows the trade: 10 nm less on the slow pmos met the S_V delay row (3.579) and lost vmargin at fs_cold sample 16 (18.6 ps), so attempt 4 went back to 0.36 um. The gate order of balance attempt 3 gave vmargin 8 ps more, and balance attempt 4 took the 0.35 um again (see Balance).
+
+Balance
+-------
+
+The cell is judged by the leakage rows (``nsd_bsttl_nand2``, ``ned_bsttl_nand2`` and ``nsd_bsttl_sttl``, see ``doc/studies/leakage.rst``). The leakage bench found the previous class moving the energy as much as the class itself, through n0 and the inner nodes of the pairs. Two proposals with an added device were reviewed by simulation before drawing (rows G1 to G9 of ``doc/design_review.rst``) and were not drawn. The third changes only the order of the two gates within the pairs and was drawn.
+
+================= ======================================================= ====================== ====================== ====================== ==========
+attempt           change                                                  nsd_bsttl_nand2        ned_bsttl_nand2        nsd_bsttl_sttl         mean (tt)
+                                                                          tt, worst              tt, worst              tt, worst
+================= ======================================================= ====================== ====================== ====================== ==========
+0                 the cell of commit 73754ba                              0.461, 0.597 fs_cold   0.666, 0.777 fs_cold   0.587, 1.739 ss        169.6 fJ
+1 (estimate)      pmos 1.90 um from n0 to VDD on V                        0.210, 0.259 fs_cold   0.290, 0.331 ss        0.267, 0.835 ss        190.6 fJ
+2 (estimate)      one footer finger always on, 1.00/1.00 um, gate at VDD  0.290, 0.351 fs_cold   0.402, 0.447 fs_cold   0.369, 0.947 ss        180.6 fJ
+3                 gate order swapped in the pairs on x1, x4 and x5        0.242, 0.306 fs_cold   0.301, 0.341 fs_cold   0.308, 0.867 ss        168.8 fJ
+4                 attempt 3 with the slow pmos of the S_V branch at       0.243, 0.308 fs_cold   0.302, 0.341 fs_cold   0.308, 0.848 ss        168.6 fJ
+                  0.35 um
+bound                                                                     <= 0.25                <= 0.25                <= 0.5
+================= ======================================================= ====================== ====================== ====================== ==========
+
+================= ============ ============ ============ ========= ========= ============
+attempt           write        release      vmargin      data      S_V       area
+================= ============ ============ ============ ========= ========= ============
+0                 96.3 ps      87.9 ps      25.2 ps      2.764     3.616     125.80 um2
+1 (schematic)     104.3 ps     76.1 ps      5.5 ps       2.617     3.361     not drawn
+2 (schematic)     71.8 ps      86.3 ps      39.3 ps      2.345     3.361     not drawn
+3                 95.5 ps      85.4 ps      33.5 ps      2.744     3.616     125.80 um2
+4                 95.5 ps      85.4 ps      29.5 ps      2.744     3.579     125.80 um2
+================= ============ ============ ============ ========= ========= ============
+
+Write, release and vmargin are the worst over the six corners and 30 samples, data and S_V the two delay ratios at tt. The figures come from these runs:
+
+- Attempt 0: the clean-clone ``.ci/run`` of commit e53fbff.
+- Attempts 1 and 2: the two design reviews. The leakage ratios and mean energy are the leakage bench on the extracted cell of 73754ba with the device added to its netlist (an estimate without the device's own wiring). The other rows are signoff's simulation mode on the schematic with 30 samples, on which the unchanged cell reads write 89.9 ps, release 86.1 ps, vmargin 18.9 ps, data 2.448 and S_V 3.361, so they compare only with those.
+- Attempts 3 and 4: ``signoff run signoff/jutrack.toml`` on the drawn cell, in the working copy of commit 40c0548 and of the change after it. Attempt 4 is the committed cell.
+
+The pull-up of attempt 1 leaves n0 high at the start of evaluation, which the footer must discharge before the open pair can, so the data output, the write and vmargin slow down whatever its width. Nominal probes on the extracted cell with 0.3, 0.6 and 1.0 um gave delay ratios of 2.863 to 2.888 and writes of 101.9 to 103.8 ps at ss. The always-on finger of attempt 2 keeps n0 low but conducts whenever the data rails are set while V is still low, about 70 uA at tt, through the precharge pmos and the open pair.
+
+For attempt 3 the two gates of each of the six pairs were swapped on the extracted cell of 73754ba (64 orders, a probe script that is not kept in the project) and each order was run in the leakage bench at tt. Five orders gave nsd_bsttl_nand2 below 0.25 at tt (0.198 to 0.244), and the delay bench at tt on each of the 64 put three of them above the data bound of 2.78 (2.807 to 2.867). The other two (0.234 and 0.244, with ratios of 2.753 and 2.743) were run at the six corners, and the one with the lower worst NED (swapping x1, x4 and x5, 0.342 against 0.370) was drawn. The drawn cell reads within 0.01 of that probe at every corner. Every keeper, vmargin, delay and balance row improved or held, vmargin_load_bsttl_nand2 has 3.55 fF of room instead of 1.34 fF, and the area is unchanged.
+
+The lowest ned_bsttl_nand2 of the 64 orders at tt was 0.265, on an order that misses the data delay row, so the order alone does not reach the NED row. Attempt 3 left vmargin 8 ps more room, and attempt 4 spent 4 ps of it on a faster S_V rise: the slow pmos of the S_V branch went from 0.36 to 0.35 um (as in the redraw's attempt 4a), which meets ``delay_validity_bsttl_nand2`` at 3.579 with vmargin at 29.5 ps (fs_cold sample 9). JU_STTL_NAND2_X1 shares the branch. nsd_bsttl_nand2 is met at tt, ss and sf_hot, and ned_bsttl_nand2 at no corner. ``nsd_bsttl_sttl`` at ss compares with the STTL cell's NSD of only 0.77 % there.
 
 Layout
 ------
@@ -163,22 +203,22 @@ The Liberty files ``liberty/jutrack_tt_1p20V_25C.lib`` and ``liberty/jutrack_ss_
 ====================== ======== ======== ==============================================
 arc                    rise     fall     beside
 ====================== ======== ======== ==============================================
-A_V to S_F             199 ps   232 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
-A_V to S_T             206 ps   235 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
-A_V to S_V             356 ps   179 ps
-A_T to S_F             126 ps
+A_V to S_F             198 ps   230 ps   ``sg13g2_and2_1`` A to X: 120 ps, 106 ps
+A_V to S_T             203 ps   234 ps   ``sg13g2_or2_1`` A to X: 112 ps, 142 ps
+A_V to S_V             352 ps   178 ps
+A_T to S_F             124 ps
 ====================== ======== ======== ==============================================
 
-Where a validity input switches S_V and one data output in the same step, the event's energy from the supply, less leakage and the CV2 of the loads that rise, is split equally between the two outputs' ``internal_power`` groups. OpenSTA adds the groups of every output that switches, so the sum is the event energy. Where the other pair's rails are both 0, S_V switches alone, and its group under the condition ``!((A_T | A_F) & (B_T | B_F))`` (with the other validity input at 1) carries the whole event. At tt, slew 10 ps and 1 fF, S_V's rise plus fall energy from B_V is 74.42 fJ where a data output switches with it and 105.66 fJ where it switches alone (typical Liberty of this change).
+Where a validity input switches S_V and one data output in the same step, the event's energy from the supply, less leakage and the CV2 of the loads that rise, is split equally between the two outputs' ``internal_power`` groups. OpenSTA adds the groups of every output that switches, so the sum is the event energy. Where the other pair's rails are both 0, S_V switches alone, and its group under the condition ``!((A_T | A_F) & (B_T | B_F))`` (with the other validity input at 1) carries the whole event. At tt, slew 10 ps and 1 fF, S_V's rise plus fall energy from B_V is 73.83 fJ where a data output switches with it and 105.49 fJ where it switches alone (the committed typical Liberty).
 
 Input capacitance at tt (Liberty ``capacitance``):
 
 ====== ========= ====== =========
 pin    C (fF)    pin    C (fF)
 ====== ========= ====== =========
-A_T    9.03      B_T    10.26
-A_F    10.31     B_F    9.81
-A_V    10.30     B_V    8.99
+A_T    8.54      B_T    10.23
+A_F    10.17     B_F    9.38
+A_V    10.29     B_V    8.99
 ====== ========= ====== =========
 
 A_V fell from 20.9 fF on the first layout to 10.3 fF, because the validity buses no longer cross the stack and the output NAND2 is at minimum length.

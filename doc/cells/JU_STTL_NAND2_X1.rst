@@ -74,7 +74,7 @@ A_V to S_T                   140.1 ps     179.1 ps     159.6 ps
 A_V to S_V                   343.7 ps     157.5 ps     250.6 ps
 ============================ ============ ============ ==========
 
-The data path is 2.50 times the WDDL pair (69.3 ps) and S_V 3.616 times. S_V has the same branch and the same load in both cells, so its delay is the same to the picosecond.
+The data path is 2.50 times the WDDL pair (69.3 ps) and S_V 3.616 times. S_V has the same branch and the same load in both cells, so its delay is the same to the picosecond. Since the balanced cell's attempt 4 (its datasheet, Balance) the slow pmos of that branch is 0.35 um long in both cells, and S_V is 3.579 times the pair in the signoff run of that attempt.
 
 Against the balanced cell
 -------------------------

@@ -41,17 +41,17 @@ Figures
 Results
 -------
 
-The figures below are from ``signoff sim signoff/jutrack.toml leakage`` on the working copy of the change that added the bench, with the layouts and extraction of commit 73754ba. All three locked rows are missed at every corner and stand in ``signoff/pending``.
+The figures below are from ``signoff run signoff/jutrack.toml`` on balance attempt 4 of JU_BSTTL_NAND2_X1, the committed cell (see the Balance section of its datasheet, which also gives the figures of the cell before the redesign). ``nsd_bsttl_nand2`` is met at tt, ss and sf_hot, ``nsd_bsttl_sttl`` everywhere but ss, and ``ned_bsttl_nand2`` nowhere. The rows that are missed stand in ``signoff/pending``.
 
 =========== ================ ================ ================
 corner      nsd_bsttl_nand2  ned_bsttl_nand2  nsd_bsttl_sttl
 =========== ================ ================ ================
-tt          0.461            0.666            0.587
-ss          0.502            0.678            1.739
-sf_cold     0.573            0.760            0.685
-sf_hot      0.460            0.645            0.701
-fs_cold     0.597            0.777            0.680
-fs_hot      0.438            0.622            0.679
+tt          0.243            0.302            0.308
+ss          0.250            0.287            0.848
+sf_cold     0.294            0.330            0.348
+sf_hot      0.248            0.295            0.375
+fs_cold     0.308            0.341            0.348
+fs_hot      0.255            0.309            0.391
 bound       <= 0.25          <= 0.25          <= 0.5
 =========== ================ ================ ================
 
@@ -60,30 +60,30 @@ Mean energy, NSD and NED of every cell over the 16 history events, and NSD and N
 =================== =========== ========== ========= ========= ========== ==========
 cell                corner      mean (fJ)  NSD (%)   NED (%)   NSD 8 (%)  NED 8 (%)
 =================== =========== ========== ========= ========= ========== ==========
-JU_BSTTL_NAND2_X1   tt          169.64     1.324     5.480     1.918      5.807
-                    ss          133.79     1.344     5.393     1.937      5.937
-                    sf_cold     135.56     1.319     5.477     1.905      5.646
-                    sf_hot      137.56     1.285     5.284     1.901      5.907
-                    fs_cold     136.48     1.361     5.596     1.876      5.581
-                    fs_hot      138.07     1.229     4.974     1.962      6.066
-JU_STTL_NAND2_X1    tt          157.63     2.257     7.265     2.706      7.210
-                    ss          124.03     0.773     2.612     1.936      4.720
-                    sf_cold     126.04     1.925     6.370     2.486      6.921
-                    sf_hot      127.85     1.832     5.931     2.359      6.357
-                    fs_cold     126.56     2.001     6.454     2.501      6.902
-                    fs_hot      128.14     1.811     5.766     2.400      6.334
+JU_BSTTL_NAND2_X1   tt          168.64     0.698     2.486     1.883      4.496
+                    ss          133.07     0.670     2.280     1.916      4.460
+                    sf_cold     134.88     0.677     2.379     1.829      4.415
+                    sf_hot      136.61     0.691     2.414     1.868      4.451
+                    fs_cold     135.59     0.701     2.455     1.828      4.446
+                    fs_hot      136.98     0.715     2.470     1.934      4.597
+JU_STTL_NAND2_X1    tt          157.41     2.267     7.343     2.732      7.320
+                    ss          123.93     0.790     2.675     1.942      4.799
+                    sf_cold     125.87     1.948     6.451     2.468      6.849
+                    sf_hot      127.68     1.842     5.935     2.360      6.319
+                    fs_cold     126.42     2.013     6.499     2.516      6.968
+                    fs_hot      127.99     1.829     5.833     2.419      6.402
 WDDL pair           tt          16.17      2.872     8.223     3.155      9.634
                     ss          12.97      2.679     7.954     2.858      8.600
                     sf_cold     13.06      2.302     7.205     2.870      8.445
                     sf_hot      13.23      2.793     8.188     3.054      8.536
                     fs_cold     13.02      2.279     7.207     2.867      8.859
                     fs_hot      13.18      2.806     7.990     3.089      9.069
-``sg13g2_and2_1``   tt          4.12       123.72    109.07    163.61     109.14
-                    ss          3.28       122.47    109.22    161.58     109.22
-                    sf_cold     3.33       122.97    109.39    163.36     109.41
-                    sf_hot      3.37       122.17    109.17    161.56     109.17
-                    fs_cold     3.33       123.47    109.08    163.16     109.08
-                    fs_hot      3.36       123.06    108.93    162.10     108.93
+``sg13g2_and2_1``   tt          4.12       123.720   109.070   163.610    109.140
+                    ss          3.28       122.470   109.220   161.580    109.220
+                    sf_cold     3.33       122.970   109.390   163.360    109.410
+                    sf_hot      3.37       122.170   109.170   161.560    109.170
+                    fs_cold     3.33       123.470   109.080   163.160    109.080
+                    fs_hot      3.36       123.060   108.930   162.100    108.930
 =================== =========== ========== ========= ========= ========== ==========
 
 The CMOS AND2's NED is above 100 % because three of its events give energy back to the supply (-1.53 fJ for 00 then 01 at tt): a rising input couples charge through the gate into nodes that the pmos holds at VDD. Its NSD is two orders above the precharged cells', as expected of a static gate whose output switches in only some events.
@@ -98,10 +98,10 @@ JU_BSTTL_NAND2_X1 at tt:
 ======== ======== ======== ======== ========
 previous 00       01       10       11
 ======== ======== ======== ======== ========
-00       170.52   168.32   165.37   167.57
-01       172.55   169.79   167.99   168.32
-10       171.68   170.09   167.38   168.44
-11       174.95   171.36   169.48   170.43
+00       167.46   169.55   167.16   168.50
+01       167.78   170.24   167.31   169.52
+10       168.52   169.41   167.17   168.32
+11       167.99   171.42   168.41   169.53
 ======== ======== ======== ======== ========
 
 JU_BSTTL_NAND2_X1 at fs_cold:
@@ -109,10 +109,10 @@ JU_BSTTL_NAND2_X1 at fs_cold:
 ======== ======== ======== ======== ========
 previous 00       01       10       11
 ======== ======== ======== ======== ========
-00       137.18   135.33   132.95   134.81
-01       138.95   136.73   135.12   135.51
-10       138.07   136.85   134.54   135.47
-11       140.83   137.98   136.26   137.15
+00       134.63   136.24   134.43   135.47
+01       134.93   136.91   134.50   136.44
+10       135.44   136.15   134.42   135.30
+11       135.00   137.80   135.34   136.35
 ======== ======== ======== ======== ========
 
 JU_STTL_NAND2_X1 at tt:
@@ -120,10 +120,10 @@ JU_STTL_NAND2_X1 at tt:
 ======== ======== ======== ======== ========
 previous 00       01       10       11
 ======== ======== ======== ======== ========
-00       157.32   151.79   156.94   153.56
-01       163.18   157.11   161.69   157.76
-10       157.35   152.36   157.36   153.58
-11       163.68   157.74   162.36   158.35
+00       157.15   151.52   156.67   153.41
+01       163.02   156.83   161.42   157.60
+10       157.18   152.07   157.09   153.43
+11       163.53   157.45   162.08   158.19
 ======== ======== ======== ======== ========
 
 JU_STTL_NAND2_X1 at ss:
@@ -131,18 +131,18 @@ JU_STTL_NAND2_X1 at ss:
 ======== ======== ======== ======== ========
 previous 00       01       10       11
 ======== ======== ======== ======== ========
-00       123.78   122.59   122.87   123.12
-01       125.45   123.77   124.46   123.88
-10       123.82   123.02   123.77   123.17
-11       125.88   124.67   125.40   124.76
+00       123.65   122.44   122.77   123.03
+01       125.38   123.67   124.41   123.83
+10       123.70   122.88   123.68   123.07
+11       125.81   124.57   125.35   124.70
 ======== ======== ======== ======== ========
 
-In the balanced cell the previous class moves the energy about as much as the class itself. Every class costs 3 to 5 fJ more after class 11 than after class 00, and class 10 is the cheapest in every row. The STTL cell depends mostly on the previous class at tt (classes 01 and 11 before it cost about 6 fJ more) and little at ss, which is why nsd_bsttl_sttl is worst at ss. Both patterns are the inner-node and n0 history that the balance redesign has to remove.
+In the balanced cell the spread is now 4.3 fJ at tt, against 9.6 fJ before the redesign. The class moves the energy more than the previous class (column means 167.5 to 170.2 fJ, row means 168.2 to 169.3 fJ), and class 01 is the most expensive column. NSD over the paper's eight events (1.88 % at tt) is much higher than over the 16 history events (0.70 %), because every class costs 3 to 7 fJ more with B first (172.3 to 175.2 fJ at tt). The STTL cell depends mostly on the previous class at tt (classes 01 and 11 before it cost about 6 fJ more) and little at ss, which is why nsd_bsttl_sttl is worst at ss.
 
 Capacitor fault
 ---------------
 
-The plan's fault adds 2 fF between n1 and VSS of JU_BSTTL_NAND2_X1 (row U1 of ``doc/design_review.rst``). It can only be caught on a row that the clean cell passes, and the clean cell misses ``nsd_bsttl_nand2``, so neither the patch to the layout nor its ``[[fault]]`` entry is written yet. Both stand in ``signoff/pending``. With the capacitor added to the extracted netlist (``python -m jutrack.leakage --cap n1 tt 1.2 25 FOLDER``, and ``--cap n2``) the bench gave at tt:
+The plan's fault adds 2 fF between n1 and VSS of JU_BSTTL_NAND2_X1 (row U1 of ``doc/design_review.rst``). It can only be caught on a row that the clean cell passes, and the clean cell misses ``nsd_bsttl_nand2`` at three corners, so neither the patch to the layout nor its ``[[fault]]`` entry is written yet. Both stand in ``signoff/pending``. On the cell before the redesign (commit 73754ba), with the capacitor added to the extracted netlist (``python -m jutrack.leakage --cap n1 tt 1.2 25 FOLDER``, and ``--cap n2``), the bench gave at tt:
 
 ================ =========== ========= ========= ================
 copy             mean (fJ)   NSD (%)   NED (%)   nsd_bsttl_nand2

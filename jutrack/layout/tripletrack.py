@@ -17,7 +17,7 @@ LATCH = {"wn": 1.00, "wp": 1.90, "fingers": 2, "fingers_p": 2, "keeper_wn": 0.0,
          "keeper_l": 0.50}
 EVALUATE = {"nand_wn": 1.70, "nand_wp": 0.95, "inverter_wn": 1.70, "inverter_wp": 3.80,
             "inverter_fingers": 4}
-OUTPUT = {"nand_wn": 0.40, "nand_wp": 0.95, "slow_wn": 1.00, "slow_wp": 0.95, "slow_l": 0.36,
+OUTPUT = {"nand_wn": 0.40, "nand_wp": 0.95, "slow_wn": 1.00, "slow_wp": 0.95, "slow_l": 0.35,
           "load_w": 1.00, "load_l": 0.50, "inverter_wn": 1.00, "inverter_wp": 1.60,
           "out_wn": 1.00, "out_wp": 1.60}
 
