@@ -82,7 +82,7 @@ pytest                      76 s                  125 s, 2.5 CPU min    66 s    
 signoff                     656 s                 424 s, 45.9 CPU min   509 s                 481 s, 54.6 CPU min
 =========================== ===================== ===================== ===================== =====================
 
-c9b861a took 0.77 of the CPU time of c83344a in the first pair, and e53fbff 0.89 in the second, against the 0.5 that the budget work asked for. e53fbff carries more than c83344a did: the S_V-alone events, the holds at the tight tolerance, and the leakage bench, which adds about 8 CPU minutes to the spec check (six corners at 80 CPU s). Without the leakage bench the ratio is about 0.80. The library step is the characterisation almost whole and fell from 43.4 to 23.6 CPU minutes between c9b861a and e53fbff. On two cores e53fbff comes to about 43 minutes, and with a quarter for the spread to about 54.
+c9b861a took 0.77 of the CPU time of c83344a in the first pair, and e53fbff 0.89 in the second, against the 0.5 that the budget work asked for. e53fbff carries more than c83344a did: the S_V-alone events, the holds at the tight tolerance, and the leakage bench, which adds about 8 CPU minutes to the spec check (six corners at 80 CPU s). Without the leakage bench the ratio is about 0.80. The library step is the characterisation almost whole and fell from 43.4 to 23.6 CPU minutes between c9b861a and e53fbff. On two cores e53fbff comes to about 43 minutes, and with a quarter for the spread to about 54. The clean clone of 23f2e28 (the balance redesign, no change to the benches or the characteriser) took 86.6 CPU minutes and 16 min 32 s in the same session, with the library step at 244 s and 27.3 CPU minutes.
 
 What does not reach its budget
 ------------------------------
