@@ -36,7 +36,7 @@ Savings
 
 The characteriser runs the unmeasured steps of an event once. They ramp at 20 ps whatever the table's slew, so the state that they leave is the same for all five slews. A setup deck runs them up to 0.35 ns before the measured step and writes every node voltage with ``wrnodev``. One ngspice session then runs the five slews one after the other, each from those voltages (``.ic`` without ``uic``, so the operating point is forced to them and then released), and alters the measured input's source between runs. The setup is simulated once instead of five times, and the netlist and models are read twice instead of five times. Events without unmeasured steps (JU_INV_X1's) run from zero as before.
 
-Against the decks of commit 8da4918, on all four cells at tt and ss, every delay and slew of the Liberty files moved by 0.06 ps at most and every energy by 0.81 % at most. The figures of the decks themselves agree to 0.006 % (B_V events of JU_BSTTL_NAND2_X1 at ss, 30 ps). The larger energy moves are grid points where two side states have delays within a few fs of each other and the other one is now the slowest, which takes its energy. At tt the four cells took 1166 CPU s before and 798 after, at ss 803 after. ``tests/test_char.py`` compares the split decks with the whole protocol in one transient on the extracted JU_BSTTL_NAND2_X1 at tt, for a validity event (evaluation and precharge) and a data event at every load, within 0.5 ps and 1 %, with the 80 ps run altered from a 30 ps one. On a hand case whose node m is still charging when the measured input rises, the split run reads the same delay within 0.05 ps, and the same session started from a state file with m at 0 reads it more than 3 ps later.
+Against the decks of commit 8da4918, on all four cells at tt and ss, every delay and slew of the Liberty files moved by 0.06 ps at most and every energy by 0.81 % at most. The figures of the decks themselves agree to 0.006 % (B_V events of JU_BSTTL_NAND2_X1 at ss, 30 ps). The deck figures agree that closely, so we take the larger energy moves to come from the choice of the slowest side state, which can flip where two side states have nearly equal delays and then takes the other state's energy. We did not trace each such point. At tt the four cells took 1166 CPU s before and 798 after, at ss 803 after. ``tests/test_char.py`` compares the split decks with the whole protocol in one transient on the extracted JU_BSTTL_NAND2_X1 at tt, for a validity event (evaluation and precharge) and a data event at every load, within 0.5 ps and 1 %, with the 80 ps run altered from a 30 ps one. On a hand case whose node m is still charging when the measured input rises, the split run reads the same delay within 0.05 ps, and the same session started from a state file with m at 0 reads it more than 3 ps later.
 
 A shorter hold after each measured step does not pay. With 1.0 ns instead of 1.5 ns the characterisation at tt took 618 instead of 792 CPU s, but precharge energies moved by up to 3.6 % and data energies by up to 2 %, because the integration window cut the tail of the recharge.
 

@@ -91,6 +91,16 @@ def subckt_ports(netlist, cell):
     raise SpiceError(f"{netlist}: no .subckt {cell}")
 
 
+def first_ports(netlists, cell):
+    """Port order of cell from the first of the netlists that holds it."""
+    for netlist in netlists:
+        try:
+            return subckt_ports(netlist, cell)
+        except (SpiceError, OSError):
+            continue
+    raise SpiceError(f"no .subckt {cell} in {', '.join(str(n) for n in netlists)}")
+
+
 def pool(jobs, workers=None):
     """Run (deck, folder, name) jobs, one ngspice process each, workers sized to the cores."""
     workers = workers or os.cpu_count() or 1

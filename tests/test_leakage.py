@@ -156,3 +156,10 @@ def test_a_trace_that_disagrees_with_the_integrals_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "trace_energies", lambda *args: [2 * e for e in real(*args)])
     with pytest.raises(figures.FigureError, match="on the trace"):
         kit_run(tmp_path)
+
+
+def test_ports_from_the_first_netlist_that_holds_the_cell(tmp_path):
+    rc, leak = "tests/cases/char_rc.spice", "tests/cases/char_leak.spice"
+    assert spice.first_ports([tmp_path / "none.spice", rc, leak], "JU_LEAK") == spice.subckt_ports(leak, "JU_LEAK")
+    with pytest.raises(spice.SpiceError, match="no .subckt JU_NOKIT_X1 in"):
+        spice.first_ports([rc, leak], "JU_NOKIT_X1")

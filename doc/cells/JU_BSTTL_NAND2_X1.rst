@@ -182,7 +182,7 @@ Write, release and vmargin are the worst over the six corners and 30 samples, da
 
 The pull-up of attempt 1 leaves n0 high at the start of evaluation, which the footer must discharge before the open pair can, so the data output, the write and vmargin slow down whatever its width. Nominal probes on the extracted cell with 0.3, 0.6 and 1.0 um gave delay ratios of 2.863 to 2.888 and writes of 101.9 to 103.8 ps at ss. The always-on finger of attempt 2 keeps n0 low but conducts whenever the data rails are set while V is still low, about 70 uA at tt, through the precharge pmos and the open pair.
 
-For attempt 3 the two gates of each of the six pairs were swapped on the extracted cell of 73754ba (64 orders, a probe script that is not kept in the project) and each order was run in the leakage bench at tt. Five orders gave nsd_bsttl_nand2 below 0.25 at tt (0.198 to 0.244), and the delay bench at tt on each of the 64 put three of them above the data bound of 2.78 (2.807 to 2.867). The other two (0.234 and 0.244, with ratios of 2.753 and 2.743) were run at the six corners, and the one with the lower worst NED (swapping x1, x4 and x5, 0.342 against 0.370) was drawn. The drawn cell reads within 0.01 of that probe at every corner. Every keeper, vmargin, delay and balance row improved or held, vmargin_load_bsttl_nand2 has 3.55 fF of room instead of 1.34 fF, and the area is unchanged.
+For attempt 3 the two gates of each of the six pairs were swapped on the extracted cell of 73754ba (64 orders, a probe script that is not kept in the project) and each order was run in the leakage bench at tt. Five orders gave nsd_bsttl_nand2 below 0.25 at tt (0.198 to 0.244), and the delay bench at tt on each of the 64 put three of them above the data bound of 2.78 (2.807 to 2.867). The other two (0.234 and 0.244, with ratios of 2.753 and 2.743) were run at the six corners, and the one with the lower worst NED (swapping x1, x4 and x5, 0.342 against 0.370) was drawn. The drawn cell reads within 0.01 of that probe at every corner. Every keeper, vmargin and delay row improved, the two balance rows moved by 0.001 fF or less (0.005 and 0.0285 fF), vmargin_load_bsttl_nand2 has 3.55 fF of room instead of 1.34 fF, and the area is unchanged.
 
 The lowest ned_bsttl_nand2 of the 64 orders at tt was 0.265, on an order that misses the data delay row, so the order alone does not reach the NED row. Attempt 3 left vmargin 8 ps more room, and attempt 4 spent 4 ps of it on a faster S_V rise: the slow pmos of the S_V branch went from 0.36 to 0.35 um (as in the redraw's attempt 4a), which meets ``delay_validity_bsttl_nand2`` at 3.579 with vmargin at 29.5 ps (fs_cold sample 9). JU_STTL_NAND2_X1 shares the branch. nsd_bsttl_nand2 is met at tt, ss and sf_hot, and ned_bsttl_nand2 at no corner. ``nsd_bsttl_sttl`` at ss compares with the STTL cell's NSD of only 0.77 % there.
 

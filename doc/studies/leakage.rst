@@ -28,7 +28,7 @@ An event is one cycle, the evaluation and the precharge that follows it, because
 
 The gate's VDD current is also written on a 10 ps grid (``trace.txt`` in each cell's run folder), for the mutual information of the next part of the study. The bench integrates each cycle of the trace as well and fails when a cycle differs from ngspice's integral by more than 1 % of the largest cycle energy.
 
-The step is capped at 10 ps. At tt the energies of JU_BSTTL_NAND2_X1 moved by at most 0.15 fJ against a 2.5 ps cap (NSD 1.324 against 1.329 %), by 0.04 fJ at 5 ps and by 1.2 fJ at 20 ps.
+The step is capped at 10 ps. At tt the energies of JU_BSTTL_NAND2_X1 (the cell before the balance redesign) moved by at most 0.15 fJ against a 2.5 ps cap (NSD 1.324 against 1.329 %), by 0.04 fJ at 5 ps and by 1.2 fJ at 20 ps.
 
 Figures
 -------

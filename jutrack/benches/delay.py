@@ -163,16 +163,6 @@ def figures(found, tags=tuple(CELLS)):
     return out
 
 
-def ports(netlists, cell):
-    """Port order of cell from the first of the netlists that holds it."""
-    for netlist in netlists:
-        try:
-            return spice.subckt_ports(netlist, cell)
-        except (spice.SpiceError, OSError):
-            continue
-    raise spice.SpiceError(f"no .subckt {cell} in {', '.join(str(n) for n in netlists)}")
-
-
 def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS):
     """netlists: the files that head includes, which hold the triple-track cells."""
     kit = {}
@@ -181,7 +171,7 @@ def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS):
         if not path.is_file():
             raise spice.SpiceError(f"no netlist {path}; run make library")
         kit[tag] = (path, spice.subckt_ports(path, cell))
-    orders = {tag: ports(netlists, cell) for tag, cell in CELLS.items()}
+    orders = {tag: spice.first_ports(netlists, cell) for tag, cell in CELLS.items()}
     text = deck(head, vdd, orders, kit)
     return figures(spice.run(text, folder, "delay"), tuple(orders))
 

@@ -40,9 +40,7 @@ def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS, cap_node=None)
     out = {}
     for tag, style in bench.STYLES.items():
         if style == "triple":
-            ports = next((p for p in (_ports(n, bench.TRIPLE[tag]) for n in netlists) if p), None)
-            if ports is None:
-                raise spice.SpiceError(f"no .subckt {bench.TRIPLE[tag]} in {', '.join(map(str, netlists))}")
+            ports = spice.first_ports(netlists, bench.TRIPLE[tag])
         elif style == "wddl":
             ports = (kit[bench.KIT_AND][1], kit[bench.KIT_OR][1])
         else:
@@ -54,13 +52,6 @@ def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS, cap_node=None)
     for name, (cell, reference, figure) in RATIOS.items():
         out[name] = figures.ratio(out[f"{cell}_{figure}"], out[f"{reference}_{figure}"], name)
     return out
-
-
-def _ports(netlist, cell):
-    try:
-        return spice.subckt_ports(netlist, cell)
-    except (spice.SpiceError, OSError):
-        return None
 
 
 def main(argv):
