@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 # CELLS BUILT FROM SOURCE
-CELLS := JU_TAP JU_INV_X1 JU_BSTTL_NAND2_X1 JU_STTL_NAND2_X1
+CELLS := JU_TAP JU_INV_X1 JU_BSTTL_NAND2_X1 JU_STTL_NAND2_X1 JU_SABL_AND2_X1
 
 # TOOLS
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)

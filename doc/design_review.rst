@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows U1 and U2 come from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project. Rows G1 to G9 come from the two design reviews of the balance redesign of JU_BSTTL_NAND2_X1, each made before any drawing by one helper who had no part in the proposal and was given the plan, the locked limits and the proposal with its schematic. Each ran signoff's simulation mode on the proposed and the unchanged schematic (leakage at six corners, keeper and vmargin with 30 samples at six corners, delay at tt) and the leakage bench on the extracted cell with the change added to its netlist. Their runs are not kept in the project. Row U3 is the plan's.
+The first plan was given to three reviewers who had no part in it, as recorded in the plan's design review. Each row below is one of their findings, in our words, with the fix that the plan took and the test or run that covers it here. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``. Rows S1 and on come from our own reading of the plan, the specification and the pending list. Rows T1 to T5 come from the plan's review of the floorplan, delay and sample change, which one reviewer made. Rows U1 and U2 come from the plan's review of the budget, energy, balance and study changes, which one reviewer made. Row E1 comes from the review of commit c83344a. Rows F1 to F5 come from the design review of the redrawn JU_BSTTL_NAND2_X1, made before any drawing by one helper who had no part in the proposal and was given only the plan, the locked specification and the proposal with its schematic. It simulated the schematic in ngspice at the six corners with 30 mismatch samples, and its runs are not kept in the project. Rows G1 to G9 come from the two design reviews of the balance redesign of JU_BSTTL_NAND2_X1, each made before any drawing by one helper who had no part in the proposal and was given the plan, the locked limits and the proposal with its schematic. Each ran signoff's simulation mode on the proposed and the unchanged schematic (leakage at six corners, keeper and vmargin with 30 samples at six corners, delay at tt) and the leakage bench on the extracted cell with the change added to its netlist. Their runs are not kept in the project. Row U3 is the plan's. Rows V1 to V6 and W1 to W6 come from the two design reviews of JU_SABL_AND2_X1, made before it was drawn on its final schematic by two helpers who had no part in the proposals. The first was given the plan, the CHES paper and the proposed schematic with its function, the second the proposal to pull the network's nodes up in precharge with the leakage bench's figures. Both simulated the schematic in ngspice (domino and data-before-CLK orders, 30 mismatch samples at six corners for the decision, holds of up to 5 us at fs_hot and ss), and their runs are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - medium
      - SABL without the always-on NMOS and footer keeps a class-dependent inner node charge, and fights the precharge when CLK = 0.
      - JU_SABL_AND2_X1 has the always-on NMOS between the DPDN outputs and an NMOS footer on CLK.
-     - Not built yet. SABL NSD in the leakage study and signoff's logic check.
+     - The leakage bench prints the NSD of JU_SABL_AND2_X1 at every corner, and signoff runs its logic check (rows V1, V3 and W1).
    * - R6
      - high
      - The keeper was checked only at ss 125 C, while the stack-to-keeper and precharge-to-keeper ratios are lowest at the cold skewed corners.
@@ -202,3 +202,63 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - 36 fF missed the max_capacitance rule in the data-arc state: C(A_T) was 6.51 fF at tt and C(B_T) 6.75 fF at fs_cold on the schematic.
      - ``jutrack.benches.vmargin`` measures all four data inputs, each on a rise in precharge and on one in evaluation with the B rails 0.3 ns after the A rails, and the load row takes the largest. On the extracted cell that is 10.17 fF, mostly the coupling between the level buses, so max_capacitance is 52 fF. The level buses are drawn 0.16 um wide to cut that coupling.
      - signoff's load row (1.34 fF of room), ``tests/test_benches.py`` (every data input measured in both states, the largest charge picked in both orders, a missing charge fails).
+   * - V1
+     - high
+     - With A_F = 1, B_T = B_F = 0 and CLK = 1 (legal, the later input not yet arrived) the fully connected network opens no path, so S_F stays at 0, while the plan's table gives S_F = CLK & (A_F | B_F) = 1. signoff's logic check would fail there, and the arcs check would look for an A_F to S_F arc with B unset. No nmos network has both that function and one path in class (A_F, B_F).
+     - The Liberty and Verilog functions are the network's own, S_F = CLK & (B_F | A_F & B_T), which equals the table's whenever both inputs are set (the rule of row R1). The datasheet states the difference.
+     - signoff's logic, liberty and arcs checks on JU_SABL_AND2_X1 at tt and ss, ``tests/test_char.py`` (half-set inputs leave S_F at 0).
+   * - V2
+     - medium
+     - B_F alone decides the cell, so in the domino order with B first S_F rises about 180 ps before A arrives in both B_F classes.
+     - The datasheet says that B should be the later input. The leakage bench runs both input orders.
+     - The leakage bench's B-first events. No row bounds the early decision.
+   * - V3
+     - high
+     - The inner nodes x1 and n0 charge in precharge through paths that depend on the class until the inputs fall, so classes with B_F draw about 1.5 fJ more (NSD about 1.9 % at tt in the domino order, 2.1 % in the leakage bench).
+     - pmos of 0.15/0.13 um on CLK from the network's nodes to VDD (see W1), so every node is at VDD after each precharge and at 0 after each evaluation.
+     - The leakage bench on the extracted cell at six corners (NSD and NED of JU_SABL_AND2_X1 in ``doc/studies/leakage.rst``).
+   * - V4
+     - high
+     - With CLK high and B not yet arrived, both sense nodes float, and at fs_hot leakage pulls them down until the amplifier fires alone, or decides wrongly when B arrives. The review saw it between 1.4 and 2 us. Our hold bench at fs_hot without keepers decided class (A_T, B_F) wrongly after 1 us.
+     - Keepers of 0.15 um from VDD to n1 and n2, gated by S_F and S_T. At L = 0.50 um they took the leakage bench's NSD at tt from 0.07 % to 0.31 %, because they fight the winning side for a time that depends on the class. At 1.00 um it was 0.17 %, at 2.00 um 0.05 %, and 1.00 um was drawn as a compromise with the cell's width.
+     - The own row ``sabl_hold`` (1 us of CLK high with only A set) at ss, sf_hot and fs_hot.
+   * - V5
+     - low
+     - The decision row with the data set before CLK cannot fail: the losing output peaked at 0.37 % of VDD over six corners and 30 samples.
+     - The row stays as the issue states it. The bench also prints the droop of the losing sense node, and the hold row adds the late input.
+     - ``decision.sabl_and2_sense_droop_pct`` in every run of the decision bench, and ``sabl_hold``.
+   * - V6
+     - low
+     - The single-device B_F path is 20 ps faster than the series pair. A narrower MBF would balance the paths.
+     - Not taken. MBF at 0.50 um raised the leakage bench's NSD at tt from 0.17 % to 1.48 %.
+     - A probe of the leakage bench on the schematic, not kept in the project.
+   * - W1
+     - high
+     - With the reset on x1 and n0 only, d1 and d2 charge through nmos to about VDD - Vt. When the data is set in precharge, before CLK rises, their levels depend on the class, and NSD came back to about 1 % at every corner.
+     - All four network nodes (d1, d2, x1, n0) are pulled up, each by 0.15/0.13 um on CLK, the same CLK load as two 0.30 um devices.
+     - The leakage bench in the chain order. The data-before-CLK order was run only in the review (NSD 0.018 to 0.098 % without keepers).
+   * - W2
+     - medium
+     - Row R5 names SABL NSD in the leakage study, but no row bounds it.
+     - Not taken as a row. The leakage report prints NSD and NED of JU_SABL_AND2_X1 at every corner, beside the mean energy.
+     - ``doc/studies/leakage.rst``.
+   * - W3
+     - medium
+     - The leakage bench counts the gate's own supply only, and the energy that the CLK pin draws from the clock driver (9 to 13 fJ at tt) is left out.
+     - The gut's CLK is on a branch of its own, and the report prints its energy per cycle (the charge into the pin while CLK is high, at VDD) and its NSD.
+     - ``tests/test_leakage.py`` (10 fF on the CLK pin adds C VDD^2 to every cycle's clock energy).
+   * - W4
+     - low
+     - The reset devices slow CLK to the outputs by about 15 %.
+     - Characterised on the extracted cell.
+     - signoff's arcs check.
+   * - W5
+     - low
+     - The pulled-up nodes reach 95 % of VDD up to 307 ps after CLK falls at ss, so a shorter precharge brings back data-dependent charge.
+     - Not built. The Liberty has no minimum pulse width for CLK, and the datasheet states the figure as the review's.
+     - None in the project.
+   * - W6
+     - low
+     - The output peak hides the margin of the decision, because the losing sense node droops 14 to 22 % of VDD.
+     - The decision bench prints the droop of the losing sense node beside the output peak.
+     - ``tests/test_decision.py`` (the droop of a stand-in whose sense nodes are the outputs' complements).

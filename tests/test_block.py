@@ -13,8 +13,10 @@ from jutrack import template as tp
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block" / "cellwall"))
 import network  # noqa: E402
 
-LEFS = "lef/jutrack_site.lef lef/JU_TAP.lef lef/JU_INV_X1.lef lef/JU_BSTTL_NAND2_X1.lef lef/JU_STTL_NAND2_X1.lef"
 WALL = "block/cellwall/cellwall.v"
+# the site, the tap and every master of the wall
+LEFS = " ".join(["lef/jutrack_site.lef", "lef/JU_TAP.lef"] + [
+    f"lef/{master}.lef" for master in sorted(set(re.findall(r"^\s*(JU_\w+)\s+\w+\s*\(", Path(WALL).read_text(), re.M)))])
 
 
 def flow(tmp_path, **settings):
@@ -180,6 +182,7 @@ def test_core_reaches_the_utilisation(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
                    "MACRO JU_STTL_NAND2_X1\n  SIZE 12.00 BY 5.04 ;\nEND JU_STTL_NAND2_X1\n"
+                   "MACRO JU_SABL_AND2_X1\n  SIZE 4.80 BY 5.04 ;\nEND JU_SABL_AND2_X1\n"
                    "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
     width, height, reached = network.core(WALL, [lef], 0.65, 8)
     assert height == pytest.approx(8 * 5.04)
@@ -191,6 +194,7 @@ def test_core_is_at_least_the_widest_cell(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text("MACRO JU_BSTTL_NAND2_X1\n  SIZE 14.40 BY 5.04 ;\nEND JU_BSTTL_NAND2_X1\n"
                    "MACRO JU_STTL_NAND2_X1\n  SIZE 12.00 BY 5.04 ;\nEND JU_STTL_NAND2_X1\n"
+                   "MACRO JU_SABL_AND2_X1\n  SIZE 4.80 BY 5.04 ;\nEND JU_SABL_AND2_X1\n"
                    "MACRO JU_INV_X1\n  SIZE 0.96 BY 5.04 ;\nEND JU_INV_X1\n")
     width, _, _ = network.core(WALL, [lef], 0.65, 200)
     assert width == pytest.approx(14.40)

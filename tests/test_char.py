@@ -248,3 +248,51 @@ def test_split_decks_against_the_whole_protocol(tmp_path, name):
             assert abs(d1 - d0) < 0.5e-3, key
             assert abs(s1 - s0) < 0.5e-3, key
             assert abs(e1 - e0) < 0.01 * abs(e0), key
+
+
+# SABL PROTOCOL
+
+def test_sabl_events_switch_one_output_each():
+    cell = CELLS["JU_SABL_AND2_X1"]
+    for event in cell.events:
+        for index in event.measured:
+            before = cell.evaluate(cell.levels(event.steps[:index]))
+            after = cell.evaluate(cell.levels(event.steps[:index + 1]))
+            assert sum(before[pin] != after[pin] for pin in before) == 1, (event.name, index)
+
+
+def test_sabl_side_states_of_the_clock():
+    """CLK raises S_T in the class A_T & B_T only, and S_F wherever B_F is set or A_F with B_T,
+    including B_F with A not yet set."""
+    cell = CELLS["JU_SABL_AND2_X1"]
+    sides = sorted(event.side for event in cell.events if event.name.startswith("CLK_"))
+    assert sides == ["A_F & B_F", "A_F & B_T", "A_T & B_F", "A_T & B_T", "B_F"]
+
+
+def test_sabl_half_set_input_leaves_s_f_low():
+    cell = CELLS["JU_SABL_AND2_X1"]
+    assert cell.evaluate({"A_T": 0, "A_F": 1, "B_T": 0, "B_F": 0, "CLK": 1}) == {"S_T": 0, "S_F": 0}
+    assert cell.evaluate({"A_T": 0, "A_F": 0, "B_T": 0, "B_F": 1, "CLK": 1}) == {"S_T": 0, "S_F": 1}
+
+
+def test_sabl_leakage_deck_sets_the_sense_nodes():
+    cell = CELLS["JU_SABL_AND2_X1"]
+    state = {"A_T": 1, "A_F": 0, "B_T": 1, "B_F": 0, "CLK": 1}
+    assert cell.settled(state) == {"n1": 1, "n2": 0}
+    ports = ["A_T", "A_F", "B_T", "B_F", "CLK", "S_T", "S_F", "VDD", "VSS"]
+    text = decks.leakage_deck(cell, ports, {"A_T": 1, "B_T": 1, "CLK": 1}, "", VDD,
+                              cell.evaluate(state), cell.settled(state))
+    nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    assert "v(x0.n1)=1.2" in nodeset and "v(x0.n2)=0" in nodeset and "v(S_T_0)=1.2" in nodeset
+
+
+def test_sabl_evaluated_state_leaks_like_a_static_gate(tmp_path):
+    """With its sense nodes set, the operating point is the decided state: a few hundred pW
+    at tt. With both sense nodes half way, both sides of the amplifier conduct, tens of uW."""
+    netlist = "build/extracted/JU_SABL_AND2_X1.spice"
+    cell = CELLS["JU_SABL_AND2_X1"]
+    state = {"A_T": 1, "A_F": 0, "B_T": 1, "B_F": 0, "CLK": 1}
+    head = spice.header("tt", VDD, 25) + f".include {tmp_path.cwd() / netlist}\n"
+    text = decks.leakage_deck(cell, subckt_ports(netlist, cell.name), {"A_T": 1, "B_T": 1, "CLK": 1}, head, VDD,
+                              cell.evaluate(state), cell.settled(state))
+    assert 0 < measure.get(spice.run(text, tmp_path, "leak"), "leak") < 2e-9

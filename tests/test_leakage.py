@@ -163,3 +163,62 @@ def test_ports_from_the_first_netlist_that_holds_the_cell(tmp_path):
     assert spice.first_ports([tmp_path / "none.spice", rc, leak], "JU_LEAK") == spice.subckt_ports(leak, "JU_LEAK")
     with pytest.raises(spice.SpiceError, match="no .subckt JU_NOKIT_X1 in"):
         spice.first_ports([rc, leak], "JU_NOKIT_X1")
+
+
+# SABL STYLE
+
+SABL_PORTS = ["A_T", "A_F", "B_T", "B_F", "CLK", "S_T", "S_F", "VDD", "VSS"]
+
+
+def rises(lines, node):
+    """Times at which the pwl source of node starts each rise."""
+    line = next(line for line in lines if line.startswith(f"v{node} "))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [t for (t, v), (_, w) in zip(points, points[1:]) if w > v]
+
+
+def test_sabl_clock_rises_before_every_driver_input():
+    cycles, _, _ = figures.schedule()
+    lines = bench.sabl_deck("JU_SABL_AND2_X1", SABL_PORTS, cycles, VDD)
+    clock = rises(lines, "clk_in")
+    inputs = sorted(rises(lines, "a_in_t") + rises(lines, "a_in_f") + rises(lines, "b_in_t") + rises(lines, "b_in_f"))
+    assert len(clock) == len(cycles) and len(inputs) == 2 * len(cycles)
+    for k in range(len(cycles)):
+        start = k * bench.PERIOD
+        assert all(clock[k] < t < start + bench.FALL for t in inputs[2 * k:2 * k + 2])
+
+
+def test_sabl_gut_alone_on_its_supply():
+    cycles, _, _ = figures.schedule()
+    lines = bench.sabl_deck("JU_SABL_AND2_X1", SABL_PORTS, cycles, VDD)
+    on_dut = [line for line in lines if "vdd_dut" in line.split()]
+    assert [line.split()[0] for line in on_dut] == ["xgut"]
+    for name in ("xdrv_a", "xdrv_b", "xload"):
+        words = next(line for line in lines if line.startswith(name + " ")).split()
+        nodes = dict(zip(SABL_PORTS, words[1:]))
+        assert (nodes["B_T"], nodes["B_F"], nodes["VDD"]) == ("vdd_aux", "0", "vdd_aux")
+
+
+def sabl_run(tmp_path, extra=""):
+    netlist = Path("build/extracted/JU_SABL_AND2_X1.spice").resolve()
+    head = spice.header("tt", VDD, 25) + f".include {netlist}\n" + extra
+    clock = []
+    gate = bench.run("sabl_and2", head, VDD, spice.subckt_ports(netlist, "JU_SABL_AND2_X1"), tmp_path, clock=clock)
+    return gate, clock
+
+
+def test_sabl_clock_energy_against_c_vdd_squared(tmp_path):
+    """10 fF more on the gut's CLK pin is charged once a cycle by the clock driver, which
+    gives C VDD^2 = 14.4 fJ more in every cycle. The gate's own supply moves by about 0.6 fJ,
+    because the CLK edge is slower, and by far less than C VDD^2."""
+    gate, clock = sabl_run(tmp_path / "plain")
+    loaded_gate, loaded_clock = sabl_run(tmp_path / "loaded", "cextra clk_gut 0 10f\n")
+    for k in range(1, len(clock)):
+        assert loaded_clock[k] - clock[k] == pytest.approx(10e-15 * VDD ** 2 * 1e15, rel=0.03), k
+        assert abs(loaded_gate[k] - gate[k]) < 0.1 * 10e-15 * VDD ** 2 * 1e15, k
+
+
+def test_a_missing_clock_measurement_fails():
+    with pytest.raises(figures.FigureError, match="c1 is missing"):
+        bench.clock_energies({"c0": [1e-14]}, 2, VDD)

@@ -53,8 +53,9 @@ def plan(corner, cells, root, netlists):
             folder = Path(root, cell.name, event.name)
             jobs.append((cell, "event", event, partial(run_event, cell, ports, event, include, corner["vdd"], folder)))
         for k, (when, levels) in enumerate(cell.leakage):
-            text = decks.leakage_deck(cell, ports, levels, include, corner["vdd"], cell.evaluate(
-                {**{pin: 0 for pin in cell.inputs}, **levels}))
+            state = {**{pin: 0 for pin in cell.inputs}, **levels}
+            text = decks.leakage_deck(cell, ports, levels, include, corner["vdd"], cell.evaluate(state),
+                                      cell.settled(state))
             jobs.append((cell, "leak", when, partial(spice.run, text, Path(root, cell.name, f"leak_{k}"), "deck")))
     return jobs
 

@@ -28,12 +28,17 @@ class Cell:
     settle: float = 3e-9         # s after a measured ramp
     setup: float = 0.6e-9        # s after an unmeasured step
     evaluates: tuple = ()        # (Liberty text, python function): data states in which V switches a data output
+    internal: dict = field(default_factory=dict)   # inner node: its level as a python function of the pins
 
     def levels(self, steps):
         state = {pin: 0 for pin in self.inputs}
         for pin, level in steps:
             state[pin] = level
         return state
+
+    def settled(self, state):
+        """Levels of the inner nodes in a static state, for the operating point's nodesets."""
+        return {node: int(bool(fn(state))) for node, fn in self.internal.items()}
 
     def evaluate(self, state):
         return {pin: int(bool(fn(state))) for pin, (_, fn) in self.outputs.items()}
@@ -101,8 +106,49 @@ def triple_nand2(name, true, evaluates):
                 precharge="!(A_V & B_V)", settle=1.5e-9, setup=0.7e-9, evaluates=evaluates)
 
 
+def sabl_and2():
+    """SABL AND2 on the rails, evaluated while CLK is 1.
+
+    S_F is the network's own function, so a half-set input (the later input not yet
+    arrived) leaves it at 0 as the cell does.
+    """
+    outputs = {
+        "S_T": ("CLK & A_T & B_T", lambda s: s["CLK"] and s["A_T"] and s["B_T"]),
+        "S_F": ("CLK & (B_F | A_F & B_T)", lambda s: s["CLK"] and (s["B_F"] or s["A_F"] and s["B_T"])),
+    }
+    cell = Cell("JU_SABL_AND2_X1", ["A_T", "A_F", "B_T", "B_F", "CLK"], outputs,
+                {pin: STATIC_LOADS for pin in outputs}, data_pins=("A_T", "A_F", "B_T", "B_F"),
+                precharge="!CLK", settle=1.2e-9, setup=0.5e-9,
+                internal={"n1": lambda s: not outputs["S_F"][1](s), "n2": lambda s: not outputs["S_T"][1](s)})
+    rails = {"A": ("A_T", "A_F", None), "B": ("B_T", "B_F", None)}
+
+    # CLK arcs: data set, then CLK rises and falls; only side states that switch an output
+    for a in rails["A"]:
+        for b in rails["B"]:
+            data = [(pin, 1) for pin in (a, b) if pin]
+            if not any(cell.evaluate(cell.levels(data + [("CLK", 1)])).values()):
+                continue
+            side = " & ".join(pin for pin in (a, b) if pin) or "none"
+            cell.events.append(Event(f"CLK_{a or 'A0'}_{b or 'B0'}", data + [("CLK", 1), ("CLK", 0)],
+                                     [len(data), len(data) + 1], side))
+
+    # data arcs: CLK high, the other input's rail or none, then this rail rises
+    for pin in cell.data_pins:
+        for other in rails["B" if pin[0] == "A" else "A"]:
+            before = [("CLK", 1)] + ([(other, 1)] if other else [])
+            steps = before + [(pin, 1)]
+            if cell.evaluate(cell.levels(steps)) == cell.evaluate(cell.levels(before)):
+                continue
+            cell.events.append(Event(f"{pin}_{other or 'none'}", steps, [len(before)],
+                                     f"CLK & {other}" if other else "CLK"))
+    cell.leakage = [("!CLK & !A_T & !A_F & !B_T & !B_F", {}),
+                    ("CLK & A_F & B_F", {"CLK": 1, "A_F": 1, "B_F": 1}),
+                    ("CLK & A_T & B_T", {"CLK": 1, "A_T": 1, "B_T": 1})]
+    return cell
+
+
 def tap():
     return Cell("JU_TAP", [], {}, {}, leakage=[("", {})])
 
 
-CELLS = {cell.name: cell for cell in (inverter("JU_INV_X1"), bsttl_nand2(), sttl_nand2(), tap())}
+CELLS = {cell.name: cell for cell in (inverter("JU_INV_X1"), bsttl_nand2(), sttl_nand2(), sabl_and2(), tap())}

@@ -187,11 +187,13 @@ def measured_deck(cell, ports, event, head, vdd, ic, slews=SLEWS):
     return "\n".join(lines) + "\n", switched
 
 
-def leakage_deck(cell, ports, levels, head, vdd, outputs):
+def leakage_deck(cell, ports, levels, head, vdd, outputs, internal=None):
     """Operating point of one instance in a static state; prints the power of every source.
 
-    The outputs are set to their function's values first, so that a latch settles on the
-    side that the protocol leaves it on.
+    The outputs, and the inner nodes given, are set to their levels first, so that a latch
+    settles on the side that the protocol leaves it on. A sense amplifier whose outputs
+    alone are set can settle with both sense nodes half way and a current through both
+    sides.
     """
     lines = [f"* {cell.name} leakage", head]
     nodes = ["vdd_0" if p == "VDD" else "0" if p == "VSS" else (f"{p}_0" if p in cell.outputs else p)
@@ -204,8 +206,10 @@ def leakage_deck(cell, ports, levels, head, vdd, outputs):
         lines.append(f"v{pin} {pin} 0 {level}")
         if level:
             terms.append(f"{level} * i(v{pin})")
-    if outputs:
-        lines.append(".nodeset " + " ".join(f"v({pin}_0)={vdd * level}" for pin, level in outputs.items()))
+    hints = [f"v({pin}_0)={vdd * level}" for pin, level in outputs.items()]
+    hints += [f"v(x0.{node})={vdd * level}" for node, level in (internal or {}).items()]
+    if hints:
+        lines.append(".nodeset " + " ".join(hints))
     lines += [".control", "op", f"let leak = -({' + '.join(terms)})", "print leak",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

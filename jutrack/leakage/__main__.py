@@ -39,16 +39,21 @@ def measure(head, vdd, folder, netlists, kit_folder=KIT_NETLISTS, cap_node=None)
     _, history, paper = figures.schedule()
     out = {}
     for tag, style in bench.STYLES.items():
-        if style == "triple":
-            ports = spice.first_ports(netlists, bench.TRIPLE[tag])
+        if style in ("triple", "sabl"):
+            ports = spice.first_ports(netlists, bench.OWN[tag])
         elif style == "wddl":
             ports = (kit[bench.KIT_AND][1], kit[bench.KIT_OR][1])
         else:
             ports = kit[bench.KIT_AND][1]
         extra = f"cfault xgut.{cap_node} 0 {FAULT_CAP:g}\n" if cap_node and tag == "bsttl_nand2" else ""
-        energies = bench.run(tag, kit_head + extra, vdd, ports, Path(folder, tag))
+        clock = [] if style == "sabl" else None
+        energies = bench.run(tag, kit_head + extra, vdd, ports, Path(folder, tag), clock=clock)
         for name, value in figures.summary(energies, history, paper).items():
             out[f"{tag}_{name}"] = value
+        if clock:
+            summary = figures.summary(clock, history, paper)
+            out[f"{tag}_clock_mean_fj"] = summary["mean_fj"]
+            out[f"{tag}_clock_nsd_pct"] = summary["nsd_pct"]
     for name, (cell, reference, figure) in RATIOS.items():
         out[name] = figures.ratio(out[f"{cell}_{figure}"], out[f"{reference}_{figure}"], name)
     return out
@@ -64,8 +69,10 @@ def main(argv):
         head, vdd, folder, netlist = setup(bench.TRIPLE["bsttl_nand2"], args.rest)
         netlists = [netlist]
         if "SIGNOFF_NETLIST" not in os.environ:
-            netlists.append(netlist.with_name(f"{bench.TRIPLE['sttl_nand2']}.spice"))
-            head += f".include {netlists[-1]}\n"
+            for tag, cell in bench.OWN.items():
+                if tag != "bsttl_nand2":
+                    netlists.append(netlist.with_name(f"{cell}.spice"))
+                    head += f".include {netlists[-1]}\n"
         found = measure(head, vdd, folder, netlists, args.kit, args.cap)
     except (spice.SpiceError, figures.FigureError) as error:
         print(f"leakage: {error}", file=sys.stderr)

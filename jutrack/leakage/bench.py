@@ -19,12 +19,17 @@ FALL = 1.6e-9               # driver's validity input falls; its data rail 0.2 n
 DATA_FALL = 0.2e-9
 STAGGER = 0.2e-9            # the second input's driver runs this much after the first's
 GRID = 10e-12               # step of the saved current trace
+CLOCK_R = 1e3               # SABL clock net, about 30 ps into four gates
+CLOCK_METER = "vclk_gut"
 MAX_STEP = 10e-12
 TRACE = "trace.txt"
 
 TRIPLE = {"bsttl_nand2": "JU_BSTTL_NAND2_X1", "sttl_nand2": "JU_STTL_NAND2_X1"}
+SABL = {"sabl_and2": "JU_SABL_AND2_X1"}
 KIT_AND, KIT_OR = "sg13g2_and2_1", "sg13g2_or2_1"
-STYLES = {**{tag: "triple" for tag in TRIPLE}, "wddl_and2": "wddl", "kit_and2": "cmos"}
+STYLES = {**{tag: "triple" for tag in TRIPLE}, **{tag: "sabl" for tag in SABL},
+          "wddl_and2": "wddl", "kit_and2": "cmos"}
+OWN = {**TRIPLE, **SABL}
 
 
 def instance(name, ports, nodes, cell):
@@ -82,6 +87,36 @@ def triple_deck(cell, ports, cycles, vdd):
     return lines + src.lines()
 
 
+def sabl_deck(cell, ports, cycles, vdd):
+    """SABL: one CLK for every gate. Each input comes from a copy of the cell with B at 1,
+    which passes A, and the outputs drive a copy's A inputs. CLK rises before the drivers'
+    inputs, so each driver evaluates when its input arrives, as in a chain, and every gate
+    precharges when CLK falls. The clock's own charge comes from its source, through
+    CLOCK_R, because an ideal edge on the gut's CLK steps its supply current, which the
+    trace's grid reads a grid step long."""
+    held = {"B_T": "vdd_aux", "B_F": "0", "CLK": "clk", "VDD": "vdd_aux", "VSS": "0"}
+    lines = [instance("xgut", ports, {"A_T": "a_t", "A_F": "a_f", "B_T": "b_t", "B_F": "b_f", "CLK": "clk_gut",
+                                      "S_T": "s_t", "S_F": "s_f", "VDD": "vdd_dut", "VSS": "0"}, cell)]
+    for x in ("a", "b"):
+        lines.append(instance(f"xdrv_{x}", ports, {**held, "A_T": f"{x}_in_t", "A_F": f"{x}_in_f",
+                                                   "S_T": f"{x}_t", "S_F": f"{x}_f"}, cell))
+    lines.append(instance("xload", ports, {**held, "A_T": "s_t", "A_F": "s_f", "S_T": "l_t", "S_F": "l_f"}, cell))
+    lines.append(f"rclk clk_in clk {CLOCK_R:g}")
+    # the gut's CLK on a branch of its own, whose current gives the energy that its CLK pin draws
+    lines += [f"rclk_gut clk_in clk_branch {CLOCK_R:g}", f"{CLOCK_METER} clk_branch clk_gut 0"]
+    src = Sources()
+    for k, (cls, first) in enumerate(cycles):
+        start = k * PERIOD
+        src.add("clk_in", start + DATA, 1, vdd)
+        src.add("clk_in", start + FALL, 0, vdd)
+        for x, value in zip(("a", "b"), cls):
+            o = start + offsets(first)[x]
+            rail = f"{x}_in_t" if value == "1" else f"{x}_in_f"
+            src.add(rail, o + VALID, 1, vdd)
+            src.add(rail, o + FALL + DATA_FALL, 0, vdd)
+    return lines + src.lines()
+
+
 def wddl_deck(ports, cycles, vdd):
     """WDDL: AND2 on the true rails, OR2 on the false rails, precharged to 0; each input
     comes from such a pair with its other input at 1, and the outputs drive one."""
@@ -130,6 +165,8 @@ def deck(tag, head, vdd, ports):
     style = STYLES[tag]
     if style == "triple":
         body = triple_deck(TRIPLE[tag], ports, cycles, vdd)
+    elif style == "sabl":
+        body = sabl_deck(SABL[tag], ports, cycles, vdd)
     elif style == "wddl":
         body = wddl_deck(ports, cycles, vdd)
     else:
@@ -138,6 +175,11 @@ def deck(tag, head, vdd, ports):
              f".tran {GRID:g} {stop:g} 0 {MAX_STEP:g}", ".control", "run"]
     for k in range(len(cycles)):
         lines.append(f"meas tran q{k} integ i(vdut) from={k * PERIOD:g} to={(k + 1) * PERIOD:g}")
+    # A clock driver on VDD gives the pin's charge at VDD while CLK is high, so the charge
+    # up to CLK's fall times VDD is its supply energy for this pin.
+    if style == "sabl":
+        for k in range(len(cycles)):
+            lines.append(f"meas tran c{k} integ i({CLOCK_METER}) from={k * PERIOD:g} to={k * PERIOD + FALL:g}")
     lines += ["linearize i(vdut)", f"wrdata {TRACE} i(vdut)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(cycles)
 
@@ -189,10 +231,22 @@ def energies(found, count, vdd):
     return out
 
 
-def run(tag, head, vdd, ports, folder, agree=0.01):
+def clock_energies(found, count, vdd):
+    """Energy (fJ) that a clock driver on VDD gives the gut's CLK pin in each cycle."""
+    out = []
+    for k in range(count):
+        values = found.get(f"c{k}")
+        if not values:
+            raise FigureError(f"measurement c{k} is missing")
+        out.append(vdd * values[-1] * 1e15)
+    return out
+
+
+def run(tag, head, vdd, ports, folder, agree=0.01, clock=None):
     """Energy of every cycle of one cell; the trace must give the same within agree of the
     largest cycle's energy (a cycle in which the kit's AND2 does not switch draws little,
-    and the 10 ps grid reads its few fJ about 1 % off)."""
+    and the 10 ps grid reads its few fJ about 1 % off). A SABL cell's clock energies are
+    added to the list clock where one is given."""
     text, count = deck(tag, head, vdd, ports)
     found = spice.run(text, folder, "leakage")
     measured = energies(found, count, vdd)
@@ -203,4 +257,6 @@ def run(tag, head, vdd, ports, folder, agree=0.01):
     for k, (a, b) in enumerate(zip(measured, traced)):
         if abs(a - b) > agree * scale:
             raise FigureError(f"{tag}: cycle {k} is {a:.3f} fJ by ngspice and {b:.3f} fJ on the trace")
+    if clock is not None:
+        clock.extend(clock_energies(found, count, vdd))
     return measured

@@ -2,6 +2,7 @@ import pya
 
 from jutrack.pcells.guard import Guard
 from jutrack.pcells.latch import Latch
+from jutrack.pcells.network import Network
 from jutrack.pcells.precharge import Precharge
 from jutrack.pcells.stack import Stack
 from jutrack.pcells.validation import Validation
@@ -18,6 +19,7 @@ class JutrackPCells(pya.Library):
         self.layout().register_pcell("precharge", Precharge())
         self.layout().register_pcell("latch", Latch())
         self.layout().register_pcell("validation", Validation())
+        self.layout().register_pcell("network", Network())
         self.register(LIBRARY)
 
 

@@ -10,6 +10,10 @@ GATE_SPACE = tp.RULES["Cnt.f"]
 END = INSET + CONT + INSET
 PITCH = CONT + 2 * GATE_SPACE
 
+# Under END the kit draws square END pads at the contact columns and a channel strip
+# centred on them, with each gate Gat.d from its pads.
+NARROW_PITCH = END + 2 * tp.RULES["Gat.d"]
+
 
 @dataclass
 class Device:
@@ -26,17 +30,25 @@ class Device:
         return round(self.w / self.ng, 3)
 
     @property
+    def narrow(self):
+        # END sums to a hair over 0.3 in floating point, and a 0.3 finger is not narrow
+        return round(END - self.finger, 6) > 0
+
+    @property
+    def pitch(self):
+        return (NARROW_PITCH if self.narrow else PITCH) + self.l
+
+    @property
     def length(self):
-        return END + self.ng * (PITCH + self.l)
+        return END + self.ng * self.pitch
 
     @property
     def contacts(self):
-        return [self.x + END / 2 + k * (PITCH + self.l) for k in range(self.ng + 1)]
+        return [self.x + END / 2 + k * self.pitch for k in range(self.ng + 1)]
 
     @property
     def gates(self):
-        return [self.x + INSET + CONT + GATE_SPACE + self.l / 2 + k * (PITCH + self.l)
-                for k in range(self.ng)]
+        return [c + self.pitch / 2 for c in self.contacts[:-1]]
 
     @property
     def height(self):
@@ -44,8 +56,13 @@ class Device:
         return max(self.finger, END)
 
     @property
+    def bottom(self):
+        """Channel bottom."""
+        return self.y + (self.height - self.finger) / 2
+
+    @property
     def top(self):
-        return self.y + self.finger
+        return self.bottom + self.finger
 
 
 @dataclass

@@ -11,6 +11,7 @@ DESCRIPTION = {
     "JU_TAP": "Well and substrate tap, no logic.",
     "JU_BSTTL_NAND2_X1": "Balanced secure triple-track NAND2, zero in precharge.",
     "JU_STTL_NAND2_X1": "Secure triple-track NAND2 with an asymmetric pull-down, zero in precharge.",
+    "JU_SABL_AND2_X1": "Sense-amplifier based logic AND2, zero in precharge.",
 }
 ROW, COLUMN = 2, 2          # table entry that the specify delays take, middle slew and load
 
