@@ -84,6 +84,24 @@ signoff                     656 s                 424 s, 45.9 CPU min   509 s   
 
 c9b861a took 0.77 of the CPU time of c83344a in the first pair, and e53fbff 0.89 in the second, against the 0.5 that the budget work asked for. e53fbff carries more than c83344a did: the S_V-alone events, the holds at the tight tolerance, and the leakage bench, which adds about 8 CPU minutes to the spec check (six corners at 80 CPU s). Without the leakage bench the ratio is about 0.80. The library step is the characterisation almost whole and fell from 43.4 to 23.6 CPU minutes between c9b861a and e53fbff. On two cores e53fbff comes to about 43 minutes, and with a quarter for the spread to about 54. The clean clone of 23f2e28 (the balance redesign, no change to the benches or the characteriser) took 86.6 CPU minutes and 16 min 32 s in the same session, with the library step at 244 s and 27.3 CPU minutes.
 
+JU_SABL_AND2_X1
+---------------
+
+The SABL cell is the first cell since the budget work, and it comes in below its share. Each figure was taken with ``/usr/bin/time`` on the extracted cell of the committed layout, while a layout run shared the machine:
+
+=================================================== ===================== ================
+unit                                                CPU                   budget
+=================================================== ===================== ================
+characterisation, tt (12 events, 3 leakage states)  1.6 CPU min           2.25 CPU min
+characterisation, ss                                1.7 CPU min           2.25 CPU min
+decision bench, one mismatch run                    1.1 CPU s
+hold bench, one run (2.4 us of transient)           9.8 CPU s
+leakage bench, the SABL session alone, one corner   21 CPU s
+=================================================== ===================== ================
+
+The spec check runs the decision bench 180 times and the hold bench three times, about 3.8 CPU minutes, and the leakage bench's SABL session adds about 2.1 CPU minutes over the six corners. The hold bench takes its time step from a 100 ps print step, because the cap that a 5 ps print step sets made one run on the schematic take 4.7 CPU minutes.
+
+
 What does not reach its budget
 ------------------------------
 
@@ -98,7 +116,7 @@ The vmargin bench needs about 3.3 CPU s a cell in each mismatch run (0.56 s of i
 Projection of the first release
 -------------------------------
 
-At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 58 CPU minutes of characterisation (7.1 for each triple-track cell and corner, the SABL cell counted as one), about 61 CPU minutes of spec check (vmargin 32, leakage 15, keeper 6, the SABL decision row 6, delay 2) and the rest of signoff and pytest (18 CPU minutes for four cells in the run of c9b861a), about 137 CPU minutes against the 80 of the plan for everything. That is 1.7 times the budget, so the plan's characterisation, vmargin and leakage lines must change before the remaining cells land. The leakage line assumes that JU_BSTTL_XOR2_X1 and JU_SABL_AND2_X1 each cost about what JU_BSTTL_NAND2_X1 costs in the bench today (38.6 CPU s a corner).
+At these costs the first release (four precharge cells and eight static cells at tt and ss) comes to about 58 CPU minutes of characterisation (7.1 for each triple-track cell and corner, the SABL cell counted as one), about 61 CPU minutes of spec check (vmargin 32, leakage 15, keeper 6, the SABL decision row 6, delay 2) and the rest of signoff and pytest (18 CPU minutes for four cells in the run of c9b861a), about 137 CPU minutes against the 80 of the plan for everything. That is 1.7 times the budget, so the plan's characterisation, vmargin and leakage lines must change before the remaining cells land. The leakage line assumes that JU_BSTTL_XOR2_X1 and JU_SABL_AND2_X1 each cost about what JU_BSTTL_NAND2_X1 costs in the bench today (38.6 CPU s a corner). The SABL cell has since come in at 3.3 CPU minutes of characterisation for both corners, 3.8 for its two rows and 2.1 for its leakage session, against the 14.2, 6 and 3.9 that this projection put on it.
 
 The vmargin cycle was tried shorter once more, on four mismatch samples at each of the six corners and both cells (48 runs). With 0.6 ns of evaluation in a 1.6 ns cycle the margins moved by 0.03 ps at most, but S_V crossed up to 0.52 ns after the last validity input at ss (sample 3), so a slower sample would fail its run; 0.4 and 0.5 ns failed at ss. Keeping 1.0 ns of evaluation in a 1.8 ns cycle moved the margins by up to 0.19 ps, because the precharge no longer finishes before the next cycle. Neither was taken.
 

@@ -45,7 +45,7 @@ Figures
 Results
 -------
 
-The figures below are from ``signoff run signoff/jutrack.toml`` on balance attempt 4 of JU_BSTTL_NAND2_X1, the committed cell (see the Balance section of its datasheet, which also gives the figures of the cell before the redesign). ``nsd_bsttl_nand2`` is met at tt, ss and sf_hot, ``nsd_bsttl_sttl`` everywhere but ss, and ``ned_bsttl_nand2`` nowhere. The rows that are missed stand in ``signoff/pending``.
+The figures below are from ``signoff run signoff/jutrack.toml`` on balance attempt 4 of JU_BSTTL_NAND2_X1, the committed cell (see the Balance section of its datasheet, which also gives the figures of the cell before the redesign), and the SABL rows from the run with the committed JU_SABL_AND2_X1, which left the other cells' figures unchanged. ``nsd_bsttl_nand2`` is met at tt, ss and sf_hot, ``nsd_bsttl_sttl`` everywhere but ss, and ``ned_bsttl_nand2`` nowhere. The rows that are missed stand in ``signoff/pending``.
 
 =========== ================ ================ ================
 corner      nsd_bsttl_nand2  ned_bsttl_nand2  nsd_bsttl_sttl
@@ -76,6 +76,12 @@ JU_STTL_NAND2_X1    tt          157.41     2.267     7.343     2.732      7.320
                     sf_hot      127.68     1.842     5.935     2.360      6.319
                     fs_cold     126.42     2.013     6.499     2.516      6.968
                     fs_hot      127.99     1.829     5.833     2.419      6.402
+JU_SABL_AND2_X1     tt          55.04      0.104     0.285     0.197      0.698
+                    ss          44.71      0.102     0.274     0.171      0.567
+                    sf_cold     45.10      0.098     0.249     0.201      0.704
+                    sf_hot      45.15      0.145     0.397     0.196      0.716
+                    fs_cold     44.76      0.071     0.202     0.186      0.651
+                    fs_hot      44.83      0.177     0.427     0.219      0.758
 WDDL pair           tt          16.17      2.872     8.223     3.155      9.634
                     ss          12.97      2.679     7.954     2.858      8.600
                     sf_cold     13.06      2.302     7.205     2.870      8.445
@@ -89,6 +95,8 @@ WDDL pair           tt          16.17      2.872     8.223     3.155      9.634
                     fs_cold     3.33       123.470   109.080   163.160    109.080
                     fs_hot      3.36       123.060   108.930   162.100    108.930
 =================== =========== ========== ========= ========= ========== ==========
+
+The SABL cell is the most balanced of the bench at every corner, with a tenth to a quarter of the balanced NAND2's NSD and a sixteenth to a thirtieth of the WDDL pair's, with its network reset to VDD in every precharge and its sense-node wiring crossed at the centre (see its datasheet). The energy that its CLK pin draws (15.0 fJ at tt, 11.8 to 12.2 fJ at the other corners) is printed apart as ``sabl_and2_clock_mean_fj`` and depends more on the class (NSD 1.03 to 1.06 %), because the Miller charge of the CLK gates follows which sense node falls.
 
 The CMOS AND2's NED is above 100 % because three of its events give energy back to the supply (-1.53 fJ for 00 then 01 at tt): a rising input couples charge through the gate into nodes that the pmos holds at VDD. Its NSD is two orders above the precharged cells', as expected of a static gate whose output switches in only some events.
 
@@ -159,7 +167,7 @@ clean            169.64      1.324     5.480     0.461
 Not built yet
 -------------
 
-Mutual information, the mismatch study of 30 samples and the plots come in the next part of the study. JU_BSTTL_XOR2_X1 and JU_SABL_AND2_X1 join the bench when they are built. All of these stand in ``signoff/pending``.
+Mutual information, the mismatch study of 30 samples and the plots come in the next part of the study. JU_BSTTL_XOR2_X1 joins the bench when it is built. All of these stand in ``signoff/pending``.
 
 Tests
 -----

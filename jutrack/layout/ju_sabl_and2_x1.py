@@ -24,18 +24,24 @@ RESET = (0.15, L)
 MARGIN = R["Act.b"] / 2
 GRID = 0.005
 
-# METAL2 LANES over the nmos strips, one pitch apart below the n1 cross lane
-N1_CROSS = 1.80                    # n1 to the gate of MCN2 and MCP2
-N2_CROSS = N1_CROSS + M2_WIDTH + R["M2.b"]
+# METAL2 LANES over the nmos strips, one pitch apart below the cross lanes. Each sense
+# node leaves its own column on the lower cross lane and reaches the far gate on the
+# upper one, and the two swap lanes at the centre line. n0 and CLK under the lower lane
+# then see n1 over one half and n2 over the other.
+LOWER_CROSS = 1.80
 LANE_PITCH = M2_WIDTH + R["M2.b"]
-N0_LANE = N1_CROSS - LANE_PITCH
-X1_LANE = N1_CROSS - 2 * LANE_PITCH    # x1 left of the footer's d1 column, d2 right of it
-D1_LANE = N1_CROSS - 3 * LANE_PITCH
+UPPER_CROSS = LOWER_CROSS + LANE_PITCH
+N0_LANE = LOWER_CROSS - LANE_PITCH
+X1_LANE = LOWER_CROSS - 2 * LANE_PITCH    # x1 left of the footer's d1 column, d2 right of it
+D1_LANE = LOWER_CROSS - 3 * LANE_PITCH
 
 # INTER-ROW LEVELS, centres of the Metal1 lines and Metal2 lanes
-CLK_LEVEL = 2.20
+CLK_LEVEL = LOWER_CROSS            # footer's poly bar, between the twist's vias
 B_LEVEL = 2.70
 A_LEVEL = 3.12
+A_F_PLATE_LEFT = 0.20
+A_F_PLATE_TOP = 3.40
+A_F_STRIP = UPPER_CROSS + M2_WIDTH / 2 + R["M2.b"]    # bottom of the plate's lower strip
 INVERTER_LEVEL = 2.65              # sense node to its output inverter's gate
 ALWAYS_ON_PAD = 1.70
 X1_JOG = 2.28                      # x1 riser, under the CLK pin's via
@@ -47,11 +53,15 @@ RESET_CLK = CLK_LANE               # reset gates' poly bar, its contact under th
 LINK_LANE = 3.85                   # Metal2, sense node to its precharge column
 KEEPER_PAD = 3.90                  # keeper gate contact, under the keeper
 
-# PINS: the inputs share one window above the cross lanes, the outputs sit above it
-PIN_BOTTOM = N2_CROSS + M2_WIDTH / 2 + R["M2.b"]
+# PINS: the inputs start one space above the cross lanes. The output pins are their
+# lanes with a stub upwards on their tracks, which leaves the B pair free to run on
+# under the output lane. A B pin then has three Metal3 tracks, so b_t and b_f can take
+# different ones. With S stacked over B, each B pin had one, shared with its partner.
+PIN_BOTTOM = UPPER_CROSS + M2_WIDTH / 2 + R["M2.b"]
 PIN_TOP = PIN_BOTTOM + tp.M2_PIN_LENGTH
+B_PIN_TOP = PIN_BOTTOM + 3 * tp.M1_TRACK_PITCH
 S_LANE = 4.35
-S_PIN_BOTTOM = PIN_TOP + R["M2.b"]
+S_PIN_TOP = tp.SITE_HEIGHT - R["M2.b"]
 
 LINE = R["M1.a"]
 MIN_LINE = math.ceil(R["M1.d"] / BUS / GRID) * GRID      # a via-wide Metal1 line of M1.d
@@ -167,8 +177,8 @@ def build(layout):
         d.stub(x, out_top, out_p[side].devices[0].y)
         d.via(x, S_LANE, m1="y", m2="x")
         d.m2_bus(S_LANE, x, tracks[side])
-        d.m2_line(tracks[side], S_PIN_BOTTOM, S_LANE + M2_WIDTH / 2)
-        d.pin(net, tracks[side], S_PIN_BOTTOM, S_LANE + M2_WIDTH / 2)
+        d.m2_line(tracks[side], S_LANE - M2_WIDTH / 2, S_PIN_TOP)
+        d.pin(net, tracks[side], S_LANE - M2_WIDTH / 2, S_PIN_TOP)
 
     # KEEPER GATES, contacted under the keeper and up to the output lane
     for side in (0, 1):
@@ -179,13 +189,14 @@ def build(layout):
         d.via(g, S_LANE, m1="y", m2="x")
 
     # SENSE NODES n1 and n2
+    far_via = [0.0, 0.0]        # upper-lane vias at MCN1 and MCN2
     for side, x in enumerate(sense):
         other = 1 - side
         inward = 1 if side == 0 else -1
         d.stub(x, n_top, cross_p[side].devices[0].y)
 
         # precharge drain, on Metal2 over the cross-coupled pmos to a via a space
-        # inside the S pin
+        # inside the S track
         pc = precharge.contacts[2 * side]
         link = tracks[side] - inward * (M2_WIDTH + R["M2.b"])
         d.via(x, LINK_LANE, m1="y", m2="x")
@@ -201,17 +212,30 @@ def build(layout):
         d.rect("Metal1", min(end, x), INVERTER_LEVEL - LINE / 2,
                max(end, x), INVERTER_LEVEL + LINE / 2)
 
-        # cross-coupling: a Metal2 lane to the far side's cross-coupled gate, contacted
-        # clear of that side's sense column
-        y = (N1_CROSS, N2_CROSS)[side]
+        # cross-coupling: the lower lane from the own column, the upper lane to the far
+        # side's cross-coupled gate, contacted clear of that side's sense column. The
+        # contact takes its Metal1 area upwards, because a stub towards the centre would
+        # come within M1.b of the x1 riser.
         far = sense[other] + inward * -M1_CLEAR
-        via_x = far + inward * (CONT / 2 - VIA / 2 - R["V1.c1"])
-        contact(d, far, y, cross_gate[other])
-        d.via(x, y, m1="y", m2="x")
-        d.via(via_x, y, m1="x", m2="x")
-        outer = far + inward * CONT / 2
-        d.rect("Metal1", outer, y - BUS / 2, outer - inward * MIN_LINE, y + BUS / 2)
-        d.m2_bus(y, x, via_x)
+        far_via[other] = far + inward * (CONT / 2 - VIA / 2 - R["V1.c1"])
+        contact(d, far, UPPER_CROSS, cross_gate[other])
+        d.via(x, LOWER_CROSS, m1="y", m2="x")
+        d.via(far_via[other], UPPER_CROSS, m1="x", m2="x")
+        bottom = UPPER_CROSS - CONT / 2 - R["M1.c1"]
+        d.stub(far, bottom, bottom + math.ceil(R["M1.d"] / CONT / GRID) * GRID)
+
+    # TWIST at the centre line: n2 steps down on Metal2, n1 steps up under it on Metal1
+    step = M2_WIDTH / 2 + R["M2.b"] + VIA_M2
+    n1_down, n1_up = axis - step, axis + step
+    d.m2_bus(UPPER_CROSS, far_via[0], axis)
+    d.m2_line(axis, LOWER_CROSS, UPPER_CROSS)
+    d.m2_bus(LOWER_CROSS, axis, n2)
+    d.m2_bus(LOWER_CROSS, n1, n1_down)
+    d.via(n1_down, LOWER_CROSS, m1="x", m2="x")
+    d.rect("Metal1", n1_down - BUS / 2, LOWER_CROSS, n1_down + BUS / 2, UPPER_CROSS)
+    d.rect("Metal1", n1_down - BUS / 2, UPPER_CROSS - BUS / 2, n1_up + BUS / 2, UPPER_CROSS + BUS / 2)
+    d.via(n1_up, UPPER_CROSS, m1="x", m2="x")
+    d.m2_bus(UPPER_CROSS, n1_up, far_via[1])
 
     # NETWORK NODES: d1, x1 and n0 cross the footer on Metal2, d1 and d2 run on to the
     # always-on device and the reset block
@@ -222,9 +246,14 @@ def build(layout):
     lanes = {"d1": D1_LANE, "x1": X1_LANE, "d2": X1_LANE, "n0": N0_LANE}
     for net, xs in columns.items():
         for x in xs:
-            node_via(d, x, lanes[net], always_on)
+            # n0's vias take their Metal1 endcaps sideways, clear of n1's via at the twist
+            node_via(d, x, lanes[net], always_on, m1="x" if net == "n0" else "y")
         d.m2_bus(lanes[net], xs[0], xs[-1])
     d.m2_bus(N0_LANE, n0_right, resets[0].contacts[2])
+
+    # n0 runs on to the reset block under n2's half of the lower lane. An equal length
+    # of n0 under n1's half keeps the two couplings the same.
+    d.m2_bus(N0_LANE, 2 * axis - n2, n0_left)
 
     # x1 rises on its last column past the CLK pin's via and goes on at X1_UPPER
     riser = max(x1_right, clk_pin + LINE / 2 + R["M1.b"] + CONT / 2)
@@ -263,7 +292,8 @@ def build(layout):
     d.square("Cont", vdd, ALWAYS_ON_PAD, CONT)
     d.stub(vdd, ALWAYS_ON_PAD - CONT / 2 - R["M1.c1"], tp.SITE_HEIGHT)
 
-    # CLK: both precharge gates joined in poly, out to the pin right of the B pair
+    # CLK: both precharge gates joined in poly between the twist's vias, out to the pin
+    # right of the B pair
     d.rect("GatPoly", clk_f - L / 2, CLK_LEVEL - (CONT / 2 + R["Cnt.d"]),
            clk_t + L / 2, CLK_LEVEL + (CONT / 2 + R["Cnt.d"]))
     d.square("Cont", axis, CLK_LEVEL, CONT)
@@ -276,15 +306,31 @@ def build(layout):
     for net, gate, track in (("B_T", b_t, axis - pitch / 2), ("B_F", b_f, axis + pitch / 2)):
         d.gate_pad(gate, L, B_LEVEL, n_top)
         level_line(d, B_LEVEL, gate, track, tall=True)
-        input_pin(d, net, track, B_LEVEL)
+        input_pin(d, net, track, B_LEVEL, top=B_PIN_TOP)
 
-    # A PAIR left of the centre line, A_F above its own gate
-    a_f_pin = axis - 3.5 * pitch
-    a_t_pin = axis - 2.5 * pitch
+    # A PAIR on the two tracks left of the B pair. A_T crosses the centre to reach its
+    # pin, so A_F's line runs on past its gate to the n1 column to share the difference.
+    a_f_pin = axis - 2.5 * pitch
+    a_t_pin = axis - 1.5 * pitch
     for net, gate, track in (("A_F", a_f, a_f_pin), ("A_T", a_t, a_t_pin)):
         d.gate_pad(gate, L, A_LEVEL, n_top)
         level_line(d, A_LEVEL, gate, track)
         input_pin(d, net, track, A_LEVEL)
+    a_f_end = n1 + CONT / 2 + R["M1.b"]
+    d.rect("Metal1", a_f_end, A_LEVEL - BUS / 2, a_f, A_LEVEL + BUS / 2)
+
+    # A_F BALANCE: a Metal2 plate and a strip over the false side, joined to its own pin.
+    # They bring A_F's wiring up to A_T's. The strip sits over n2's half of the upper
+    # lane and the plate under n1's link, so both sense nodes take part of the load. The
+    # plate is part of the pin's Metal2, so the LEF gives it as pin and not as an
+    # obstruction beside the pin, which left the router no via onto A_F.
+    right = a_f_pin - M2_WIDTH - R["M2.b"]
+    d.via(right - VIA_M2 + M2_WIDTH / 2, A_LEVEL, m1="x", m2="x")
+    d.rect("Metal2", A_F_PLATE_LEFT, A_LEVEL - M2_WIDTH / 2, right + M2_WIDTH / 2,
+           A_F_PLATE_TOP)
+    d.rect("Metal2", right, A_LEVEL - M2_WIDTH / 2, a_f_pin, A_LEVEL + M2_WIDTH / 2)
+    d.rect("Metal2", A_F_PLATE_LEFT, A_F_STRIP, A_F_PLATE_LEFT + M2_WIDTH, A_LEVEL)
+    d.rect("Metal2", A_F_PLATE_LEFT, A_F_STRIP, right + M2_WIDTH / 2, A_F_STRIP + M2_WIDTH)
     return top
 
 
@@ -313,14 +359,14 @@ def level_line(d, y, gate, track, tall=False):
         d.rect("Metal1", gate - CONT / 2, y - CONT / 2 - R["M1.c1"], gate + CONT / 2, y + CONT / 2 + R["M1.c1"])
 
 
-def input_pin(d, net, x, y):
+def input_pin(d, net, x, y, top=PIN_TOP):
     d.via(x, y, m1="x", m2="y")
-    d.m2_line(x, PIN_BOTTOM, PIN_TOP)
-    d.pin(net, x, PIN_BOTTOM, PIN_TOP)
+    d.m2_line(x, PIN_BOTTOM, top)
+    d.pin(net, x, PIN_BOTTOM, top)
 
 
-def node_via(d, x, y, always_on):
+def node_via(d, x, y, always_on, m1="y"):
     """Via on an nmos column; the always-on device's short columns grow up to it."""
-    d.via(x, y, m1="y", m2="x")
+    d.via(x, y, m1=m1, m2="x")
     if any(abs(x - c) < 1e-6 for c in always_on.contacts):
         d.stub(x, tp.NMOS_BOTTOM, max(y, tp.NMOS_BOTTOM + MIN_LINE), width=BUS)

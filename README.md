@@ -12,6 +12,7 @@ Every cell sits on our own 5.04 um site, `JuSite`, and is drawn by our own KLayo
 | JU_INV_X1 | Y = !A, the X1 drive of the kit's `sg13g2_inv_1` | 7.26 um2 |
 | JU_BSTTL_NAND2_X1 | balanced triple-track NAND2, see `doc/cells/` | 125.80 um2 |
 | JU_STTL_NAND2_X1 | triple-track NAND2 with the asymmetric STTL pull-down, the reference for the balanced cell | 104.03 um2 |
+| JU_SABL_AND2_X1 | sense-amplifier based AND2, precharged while CLK = 0, see `doc/cells/` | 50.80 um2 |
 
 The areas are signoff's `CELL.area_um2` figures. Every cell of the plan that is not built yet stands in `signoff/pending`. The leakage bench (`jutrack/leakage`, `doc/studies/leakage.rst`) measures the energy, NSD and NED of the precharge cells against the WDDL pair at every corner, inside signoff's spec check.
 
