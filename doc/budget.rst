@@ -101,6 +101,24 @@ leakage bench, the SABL session alone, one corner   21 CPU s
 
 The spec check runs the decision bench 180 times and the hold bench three times, about 3.8 CPU minutes, and the leakage bench's SABL session adds about 2.1 CPU minutes over the six corners. The hold bench takes its time step from a 100 ps print step, because the cap that a 5 ps print step sets made one run on the schematic take 4.7 CPU minutes.
 
+The clean clone of 912b62b (the committed SABL cell) and that of cf41073 (the commit before it) ran one after the other in the same session:
+
+=========================== ===================== =====================
+                            cf41073               912b62b
+=========================== ===================== =====================
+wall time                   21 min 23 s           21 min 5 s
+CPU time                    113.4 CPU min         111.9 CPU min
+install                     15 s                  14 s
+library                     319 s, 35.8 CPU min   334 s, 38.0 CPU min
+place and route             64 s                  90 s
+pytest                      234 s, 4.3 CPU min    221 s, 4.0 CPU min
+signoff                     646 s, 71.9 CPU min   601 s, 68.1 CPU min
+=========================== ===================== =====================
+
+The pair lies within the spread between runs: 912b62b took 1.5 CPU minutes less than the commit before it, although it adds the SABL cell's characterisation (3.3 CPU minutes measured alone), its two rows (about 3.8) and its leakage session (about 2.1). The library steps differ by 2.2 CPU minutes. cf41073 took 82.9 CPU minutes in the clean clone of the previous session, so the machine ran about a third slower in this one, and only figures within the pair compare. On two cores 912b62b comes to about 56 minutes and the single-core steps by this session's figures, and to about 41 when scaled by the previous session's run of cf41073.
+
+Place and route of cellwall grew from 64 s to 90 s in the pair (42 s in earlier sessions). Most of it is OpenROAD's pin access on the SABL cell's LEF, whose Metal1 obstruction is many small rectangles. Before its pins were lengthened it took 7 to 10 minutes, because the router needed a stubborn-tiles pass on the B pins (see the cell's datasheet).
+
 
 What does not reach its budget
 ------------------------------

@@ -220,26 +220,25 @@ def trace_energies(times, currents, vdd):
     return out
 
 
-def energies(found, count, vdd):
-    """Energy (fJ) that the gate's supply gives in each cycle, from ngspice's integrals."""
+def per_cycle(found, name, count, scale):
+    """Measurement name0, name1, ... of every cycle, times scale."""
     out = []
     for k in range(count):
-        values = found.get(f"q{k}")
+        values = found.get(f"{name}{k}")
         if not values:
-            raise FigureError(f"measurement q{k} is missing")
-        out.append(-vdd * values[-1] * 1e15)
+            raise FigureError(f"measurement {name}{k} is missing")
+        out.append(scale * values[-1])
     return out
+
+
+def energies(found, count, vdd):
+    """Energy (fJ) that the gate's supply gives in each cycle, from ngspice's integrals."""
+    return per_cycle(found, "q", count, -vdd * 1e15)
 
 
 def clock_energies(found, count, vdd):
     """Energy (fJ) that a clock driver on VDD gives the gut's CLK pin in each cycle."""
-    out = []
-    for k in range(count):
-        values = found.get(f"c{k}")
-        if not values:
-            raise FigureError(f"measurement c{k} is missing")
-        out.append(vdd * values[-1] * 1e15)
-    return out
+    return per_cycle(found, "c", count, vdd * 1e15)
 
 
 def run(tag, head, vdd, ports, folder, agree=0.01, clock=None):
