@@ -95,7 +95,7 @@ unit                                                CPU                   budget
 characterisation, tt (12 events, 3 leakage states)  1.6 CPU min           2.25 CPU min
 characterisation, ss                                1.7 CPU min           2.25 CPU min
 decision bench, one mismatch run                    1.1 CPU s
-hold bench, one run (2.4 us of transient)           9.8 CPU s
+hold bench, one run (2.0 us of transient)           9.8 CPU s
 leakage bench, the SABL session alone, one corner   21 CPU s
 =================================================== ===================== ================
 

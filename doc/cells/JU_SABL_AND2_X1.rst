@@ -59,7 +59,7 @@ MAT and MAF never conduct together, nor MBT and MBF, so no second path opens. No
 
 So at the end of every evaluation d1, d2, x1 and n0 are at 0 and exactly one sense node is low, and at the end of every precharge all six are at VDD. The charge that the next precharge draws is the same in every class.
 
-The reset pmos are our addition to the SABL of the paper (rows V3 and W1 of ``doc/design_review.rst``). Without them x1 and n0 charge in precharge through paths that depend on the class, only until the inputs fall, and the leakage bench read NSD 2.1 % at tt on the schematic. With them it read 0.07 %. The keepers hold a sense node that is still high while CLK is 1 and the later input has not arrived. Without them both sense nodes float, and at fs_hot the cell decided class (A_T, B_F) wrongly after 1 us (row V4). The keepers fight the winning side for a while, which costs balance, so they are long: NSD on the schematic was 0.31 % at L = 0.50 um, 0.17 % at 1.00 um and 0.05 % at 2.00 um.
+The reset pmos are our addition to the SABL of the paper (rows V3 and W1 of ``doc/design_review.rst``). Without them x1 and n0 charge in precharge through paths that depend on the class, only until the inputs fall, and the leakage bench read NSD 2.1 % at tt on the schematic. With them, and without keepers, the review read 0.03 to 0.07 % at tt and the cold corners (row W1). The keepers hold a sense node that is still high while CLK is 1 and the later input has not arrived. Without them both sense nodes float, and at fs_hot the cell decided class (A_T, B_F) wrongly after 1 us (row V4). The keepers fight the winning side for a while, which costs balance, so they are long: NSD on the schematic was 0.31 % at L = 0.50 um, 0.17 % at 1.00 um and 0.05 % at 2.00 um.
 
 Sizes
 -----
@@ -100,7 +100,7 @@ fs_hot      0.774 %            23.59 %            0.701 %            18.10 %
 bound       <= 10 %                               <= 10 %
 =========== ================== ================== ================== ==================
 
-Both rows pass with a wide margin. The peak is mostly CLK's feedthrough to the losing output. The droop of the losing sense node is the real margin of the decision: it stays above 76 % of VDD, well above the output inverter's threshold.
+Both rows pass with a wide margin. The peak is mostly CLK's feedthrough to the losing output. The droop of the losing sense node is the real margin of the decision: the node stays above 76 % of VDD. The output inverter's threshold was not measured.
 
 Area, delay and energy
 ----------------------

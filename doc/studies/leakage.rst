@@ -21,7 +21,7 @@ WDDL pair                    ``sg13g2_and2_1`` with B at 1 on the true  the same
 ``sg13g2_and2_1``            ``sg13g2_and2_1`` with B at 1              ``sg13g2_and2_1`` with B at 1
 ============================ ========================================== ============================================
 
-Every SABL gate of the bench runs on one CLK, which an ideal source drives through 1 kohm (about 30 ps into the four gates). CLK rises 0.1 ns into each cycle and falls at 1.6 ns, and the drivers' inputs rise at the times below, so each driver evaluates when its input arrives, as in a chain, and every gate precharges when CLK falls. The gate under test has its CLK on a branch of its own. Its clock energy is the charge into its CLK pin while CLK is high, times VDD, which is what a clock driver on VDD gives it, and the report prints it apart from the gate's own supply energy.
+Every SABL gate of the bench runs on one CLK, which an ideal source drives through 1 kohm (about 30 ps into the three helper gates). CLK rises 0.1 ns into each cycle and falls at 1.6 ns, and the drivers' inputs rise at the times below, so each driver evaluates when its input arrives, as in a chain, and every gate precharges when CLK falls. The gate under test has its CLK on a branch of its own. Its clock energy is the charge into its CLK pin while CLK is high, times VDD, which is what a clock driver on VDD gives it, and the report prints it apart from the gate's own supply energy.
 
 The ideal sources drive the drivers with 20 ps ramps, the slew of the paper. A cycle lasts 3 ns. The first input's driver raises its data rail at 0.1 ns and its validity at 0.4 ns, drops the validity at 1.6 ns and the data rail at 1.8 ns, and the second input's driver does the same 0.2 ns later. The WDDL drivers have no validity and precharge their rails to 0. The kit's AND2 holds each input value until the next cycle, so its events are transitions between input values, as in the CHES paper.
 
