@@ -171,7 +171,7 @@ The first plan was given to three reviewers who had no part in it, as recorded i
      - high
      - ``vmargin_load_bsttl_nand2`` had 2.99 fF of room at fs_hot, so A_T's input capacitance could grow by only 0.75 fF. Three times the stack width needs a load that doubles what vmargin and the delay chain carry.
      - Stack, footer, forward inverter and max_capacitance are sized as one set, and n2's own capacitance is cut first. The forward inverter went from 1.50/2.25 um to 1.00/1.90 um with a pmos keeper only, n2's wiring from 4.33 to 3.36 fF, and then the stack to 1.00 um and the footer to 6.00 um. The load row now takes the largest of the four data inputs (see F5), and max_capacitance rose from 32 to 52 fF with the forward pmos sized for it.
-     - signoff's spec check of the load row (1.34 fF of room at tt, 10.17 fF at the largest data input), vmargin at 52 fF (25.2 ps at worst, fs_cold sample 30) and both delay rows, in the run recorded in ``doc/cells/JU_BSTTL_NAND2_X1.rst``. ``tests/test_benches.py`` checks that the table's largest load is the vmargin load.
+     - signoff's spec check of the load row, vmargin at 52 fF and both delay rows, with the committed cell's figures in ``doc/cells/JU_BSTTL_NAND2_X1.rst``. ``tests/test_benches.py`` checks that the table's largest load is the vmargin load.
    * - T5
      - medium
      - Shorter n1 and n2 wiring raises the percentage mismatch of an equal or smaller absolute difference, so a percentage bound rewards long wiring.
@@ -200,8 +200,8 @@ The first plan was given to three reviewers who had no part in it, as recorded i
    * - F5
      - medium
      - 36 fF missed the max_capacitance rule in the data-arc state: C(A_T) was 6.51 fF at tt and C(B_T) 6.75 fF at fs_cold on the schematic.
-     - ``jutrack.benches.vmargin`` measures all four data inputs, each on a rise in precharge and on one in evaluation with the B rails 0.3 ns after the A rails, and the load row takes the largest. On the extracted cell that is 10.17 fF, mostly the coupling between the level buses, so max_capacitance is 52 fF. The level buses are drawn 0.16 um wide to cut that coupling.
-     - signoff's load row (1.34 fF of room), ``tests/test_benches.py`` (every data input measured in both states, the largest charge picked in both orders, a missing charge fails).
+     - ``jutrack.benches.vmargin`` measures all four data inputs, each on a rise in precharge and on one in evaluation with the B rails 0.3 ns after the A rails, and the load row takes the largest. On the extracted cell of the redraw that was 10.17 fF, mostly the coupling between the level buses, so max_capacitance is 52 fF. The level buses are drawn 0.16 um wide to cut that coupling.
+     - signoff's load row (its room in the datasheet's Loads and thresholds), ``tests/test_benches.py`` (every data input measured in both states, the largest charge picked in both orders, a missing charge fails).
    * - V1
      - high
      - With A_F = 1, B_T = B_F = 0 and CLK = 1 (legal, the later input not yet arrived) the fully connected network opens no path, so S_F stays at 0, while the plan's table gives S_F = CLK & (A_F | B_F) = 1. signoff's logic check would fail there, and the arcs check would look for an A_F to S_F arc with B unset. No nmos network has both that function and one path in class (A_F, B_F).

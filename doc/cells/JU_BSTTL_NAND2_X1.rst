@@ -74,14 +74,14 @@ output inverter nmos, pmos     1.00, 1.60  0.13     1, 2
 Loads and thresholds
 --------------------
 
-The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 52 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). The own row ``vmargin_load_bsttl_nand2`` holds 52 fF above four of the largest of these plus 10 fF of wire. The largest is 10.17 fF at tt, and signoff's run gave 1.34 fF of room there. Most of it is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The smallest load of the S_V table is 1 fF.
+The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 52 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). Most of that capacitance is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The own row ``vmargin_load_bsttl_nand2`` holds 52 fF above four of the largest of these plus 10 fF of wire. In the signoff run of the clean-clone ``.ci/run`` of commit 574c69a the row has its least room at fs_hot, 3.55 fF, where the largest data input draws 9.61 fF (9.60 fF at tt). The Liberty's largest data input is B_T at 10.23 fF at tt. It reads higher because the characteriser keeps the largest charge of each pin over all its decks, and four of it with the wire still fit in 52 fF. The smallest load of the S_V table is 1 fF.
 
 The keeper bench takes the threshold of the forward inverter n2 to S_T on the cell itself, by a DC sweep on a forced n2 in evaluation with no n2 pair open, so every mismatch sample has its own threshold.
 
 Validity order and keeper
 -------------------------
 
-``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair, and the droop of n1 at its lowest point during 1 us of evaluation for the two classes that open no n1 pair.
+``jutrack.benches.vmargin`` runs the triple-track protocol for the four input classes with each validity input rising last, and prints the time from the rising data output to S_V's rise, both at VDD/2. ``jutrack.benches.keeper`` prints the time from V at VDD/2 to n2 crossing the threshold, falling in evaluation (write) and rising in precharge (release), for the three classes that open an n2 pair, and the droop of n1 at its lowest point during 1 us of evaluation for the two classes that open no n1 pair. Both benches drive every input pin from an ideal source with a 50 ps ramp, so a rail holds its level whatever the cell couples into it.
 
 signoff runs both benches with 30 mismatch samples at each of the six corners, and the hold at ss, sf_hot and fs_hot without samples. The figures below are the least vmargin, the greatest write and release and the greater hold droop at each corner, from ``spec/values.csv`` of ``signoff run signoff/jutrack.toml`` on balance attempt 4 (the committed cell, see Balance).
 
@@ -97,7 +97,9 @@ fs_hot     55.2 ps      73.8 ps      74.1 ps        0.41 %
 bound      >= 20 ps     <= 100 ps    <= 100 ps      <= 10 %
 ========== ============ ============ ============== ===========
 
-Every row passes. keeper_write has the least room, 4.5 ps at ss sample 14, and vmargin 9.5 ps at fs_cold sample 9.
+Every row passes with the benches' ideal drive. keeper_write has the least room, 4.5 ps at ss sample 14, and vmargin 9.5 ps at fs_cold sample 9.
+
+The rows are stated for inputs driven by cells of this library, as in a chain. Probe runs with kit buffers as drivers, not kept in the project, found two drives under which a row fails. With the data rails driven by ``sg13g2_buf_1``, keeper_write fails at ss. When V rises, n0 and the inner pair nodes fall and couple through the pair gates into the data rails, an X1 buffer lets its rail sag, and the open pair then sinks less current against the keeper. With the validity inputs driven by ``sg13g2_buf_8``, vmargin_bsttl_nand2 fails at fs_cold, because the faster validity edge lowers the nominal margin and the spread over the samples then reaches the bound.
 
 The holds run in a transient of their own at ``trtol=0.005`` (since commit d2d91d3). Before that they read 0.62, 0.99 and 0.75 %. A probe deck at sf_hot (nominal, not kept in the project) with a 20 ps step cap gave 0.15 and 0.42 % for the two holds after the writes, and 0.33 and 0.42 % from the precharged operating point, against 0.17 and 0.42 % and 0.33 and 0.42 % at the tight tolerance and 0.91 and 0.99 % at ngspice's default. The default step read n1 too low, and the start from the operating point reads the first hold deeper than the start after the writes.
 
@@ -182,9 +184,9 @@ Write, release and vmargin are the worst over the six corners and 30 samples, da
 
 The pull-up of attempt 1 leaves n0 high at the start of evaluation, which the footer must discharge before the open pair can, so the data output, the write and vmargin slow down whatever its width. Nominal probes on the extracted cell with 0.3, 0.6 and 1.0 um gave delay ratios of 2.863 to 2.888 and writes of 101.9 to 103.8 ps at ss. The always-on finger of attempt 2 keeps n0 low but conducts whenever the data rails are set while V is still low, about 70 uA at tt, through the precharge pmos and the open pair.
 
-For attempt 3 the two gates of each of the six pairs were swapped on the extracted cell of 73754ba (64 orders, a probe script that is not kept in the project) and each order was run in the leakage bench at tt. Five orders gave nsd_bsttl_nand2 below 0.25 at tt (0.198 to 0.244), and the delay bench at tt on each of the 64 put three of them above the data bound of 2.78 (2.807 to 2.867). The other two (0.234 and 0.244, with ratios of 2.753 and 2.743) were run at the six corners, and the one with the lower worst NED (swapping x1, x4 and x5, 0.342 against 0.370) was drawn. The drawn cell reads within 0.01 of that probe at every corner. Every keeper, vmargin and delay row improved, the two balance rows moved by 0.001 fF or less (0.005 and 0.0285 fF), vmargin_load_bsttl_nand2 has 3.55 fF of room instead of 1.34 fF, and the area is unchanged.
+For attempt 3 the two gates of each of the six pairs were swapped on the extracted cell of 73754ba (64 orders, a probe script that is not kept in the project) and each order was run in the leakage bench at tt. Five orders gave nsd_bsttl_nand2 below 0.25 at tt (0.198 to 0.244), and the delay bench at tt on each of the 64 put three of them above the data bound of 2.78 (2.807 to 2.867). The other two (0.234 and 0.244, with ratios of 2.753 and 2.743) were run at the six corners, and the one with the lower worst NED (swapping x1, x4 and x5, 0.342 against 0.370) was drawn. The drawn cell reads within 0.01 of that probe at every corner. Every keeper, vmargin and delay row improved, the two balance rows moved by 0.001 fF or less (0.005 and 0.0285 fF), vmargin_load_bsttl_nand2 gained room (see Loads and thresholds), and the area is unchanged.
 
-The lowest ned_bsttl_nand2 of the 64 orders at tt was 0.265, on an order that misses the data delay row, so the order alone does not reach the NED row. Attempt 3 left vmargin 8 ps more room, and attempt 4 spent 4 ps of it on a faster S_V rise: the slow pmos of the S_V branch went from 0.36 to 0.35 um (as in the redraw's attempt 4a), which meets ``delay_validity_bsttl_nand2`` at 3.579 with vmargin at 29.5 ps (fs_cold sample 9). JU_STTL_NAND2_X1 shares the branch. nsd_bsttl_nand2 is met at tt, ss and sf_hot, and ned_bsttl_nand2 at no corner. ``nsd_bsttl_sttl`` at ss compares with the STTL cell's NSD of only 0.77 % there.
+The lowest ned_bsttl_nand2 of the 64 orders at tt was 0.265, on an order that misses the data delay row, so the order alone does not reach the NED row. Attempt 3 left vmargin 8 ps more room, and attempt 4 spent 4 ps of it on a faster S_V rise: the slow pmos of the S_V branch went from 0.36 to 0.35 um (as in the redraw's attempt 4a), which meets ``delay_validity_bsttl_nand2`` at 3.579 with vmargin at 29.5 ps (fs_cold sample 9). JU_STTL_NAND2_X1 shares the branch. nsd_bsttl_nand2 is met at tt, ss and sf_hot, and ned_bsttl_nand2 at no corner. ``nsd_bsttl_sttl`` at ss compares with the STTL cell's NSD of only 0.79 % there.
 
 Layout
 ------

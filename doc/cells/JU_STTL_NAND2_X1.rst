@@ -59,7 +59,7 @@ fs_hot     84.1 ps
 bound      >= 20 ps
 ========== ============
 
-The largest data input is 5.98 fF at tt against 10.17 fF on the balanced cell, which leaves 18.08 fF of room in the load row at tt and 17.95 fF at fs_cold, the least. Both nodes carry less capacitance than in the balanced cell (see below) and n2 discharges through a single device, so S_T and S_F rise earlier against the same S_V. The least vmargin, at fs_cold, has 34 ps of room above the bound against the balanced cell's 5 ps.
+The largest data input is 5.98 fF at tt, which leaves 18.08 fF of room in the load row at tt and 17.95 fF at fs_cold, the least. Both nodes carry less capacitance than in the balanced cell (see below) and n2 discharges through a single device, so S_T and S_F rise earlier against the same S_V. The least vmargin, at fs_cold, has 34 ps of room above the bound.
 
 Delay against the WDDL pair and the balanced cell
 -------------------------------------------------

@@ -47,6 +47,8 @@ Results
 
 The figures below are from ``signoff run signoff/jutrack.toml`` on balance attempt 4 of JU_BSTTL_NAND2_X1, the committed cell (see the Balance section of its datasheet, which also gives the figures of the cell before the redesign), and the SABL rows from the run with the committed JU_SABL_AND2_X1, which left the other cells' figures unchanged. ``nsd_bsttl_nand2`` is met at tt, ss and sf_hot, ``nsd_bsttl_sttl`` everywhere but ss, and ``ned_bsttl_nand2`` nowhere. The rows that are missed stand in ``signoff/pending``.
 
+The three ratios are those of the bench's order, in which the later input precharges 0.2 ns after the first. In probe runs with both inputs precharging together, not kept in the project, the STTL cell's NSD came down to about that of the balanced cell and ``nsd_bsttl_sttl`` failed at every corner, so it is this order that unbalances JU_STTL_NAND2_X1 in the bench. A gate whose two inputs come from the same logic depth sees them precharge together, so a block meets both orders.
+
 =========== ================ ================ ================
 corner      nsd_bsttl_nand2  ned_bsttl_nand2  nsd_bsttl_sttl
 =========== ================ ================ ================
