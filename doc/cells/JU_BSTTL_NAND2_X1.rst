@@ -74,7 +74,7 @@ output inverter nmos, pmos     1.00, 1.60  0.13     1, 2
 Loads and thresholds
 --------------------
 
-The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 52 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). Most of that capacitance is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The own row ``vmargin_load_bsttl_nand2`` holds 52 fF above four of the largest of these plus 10 fF of wire. In the signoff run of the clean-clone ``.ci/run`` of commit 574c69a the row has its least room at fs_hot, 3.55 fF, where the largest data input draws 9.61 fF (9.60 fF at tt). The Liberty's largest data input is B_T at 10.23 fF at tt. It reads higher because the characteriser keeps the largest charge of each pin over all its decks, and four of it with the wire still fit in 52 fF. The smallest load of the S_V table is 1 fF.
+The largest load of the output tables, and so the ``max_capacitance`` of S_T, S_F and S_V, is 52 fF. The vmargin bench measures the input capacitance of all four data inputs as charge over swing, each on a rise in precharge and on one in evaluation (the B rails 0.3 ns after the A rails, so that the coupling between the A and B buses is charged as well). Most of that capacitance is coupling between the Metal1 level buses that carry the data inputs across the cell, which are drawn 0.16 um wide for that reason. The own row ``vmargin_load_bsttl_nand2`` holds 52 fF above four of the largest of these plus 10 fF of wire. In the signoff run of the clean-clone ``.ci/run`` of commit 574c69a the row has its least room at fs_hot, 3.55 fF, where the largest data input draws 9.61 fF (9.60 fF at tt). The Liberty's capacitance is the largest charge over swing that the characteriser measured on each pin over all its decks. Its largest data input, B_T at 10.23 fF at tt, reads above the bench's figure, and four of it with the wire still fit in 52 fF. The smallest load of the S_V table is 1 fF.
 
 The keeper bench takes the threshold of the forward inverter n2 to S_T on the cell itself, by a DC sweep on a forced n2 in evaluation with no n2 pair open, so every mismatch sample has its own threshold.
 

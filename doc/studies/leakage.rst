@@ -47,7 +47,7 @@ Results
 
 The figures below are from ``signoff run signoff/jutrack.toml`` on balance attempt 4 of JU_BSTTL_NAND2_X1, the committed cell (see the Balance section of its datasheet, which also gives the figures of the cell before the redesign), and the SABL rows from the run with the committed JU_SABL_AND2_X1, which left the other cells' figures unchanged. ``nsd_bsttl_nand2`` is met at tt, ss and sf_hot, ``nsd_bsttl_sttl`` everywhere but ss, and ``ned_bsttl_nand2`` nowhere. The rows that are missed stand in ``signoff/pending``.
 
-The three ratios are those of the bench's order, in which the later input precharges 0.2 ns after the first. In probe runs with both inputs precharging together, not kept in the project, the STTL cell's NSD came down to about that of the balanced cell and ``nsd_bsttl_sttl`` failed at every corner, so it is this order that unbalances JU_STTL_NAND2_X1 in the bench. A gate whose two inputs come from the same logic depth sees them precharge together, so a block meets both orders.
+The three ratios are those of the bench's order, in which the later input precharges 0.2 ns after the first. In probe runs with both inputs precharging together, not kept in the project, the STTL cell's NSD came down to about that of the balanced cell and ``nsd_bsttl_sttl`` failed at every corner, so it is this order that unbalances JU_STTL_NAND2_X1 in the bench. A gate whose two inputs come from the same logic depth sees them precharge at about the same time, so a block meets both orders.
 
 =========== ================ ================ ================
 corner      nsd_bsttl_nand2  ned_bsttl_nand2  nsd_bsttl_sttl
@@ -156,7 +156,7 @@ In the balanced cell the spread is now 4.3 fJ at tt, against 9.6 fJ before the r
 Capacitor fault
 ---------------
 
-The plan's fault adds 2 fF between n1 and VSS of JU_BSTTL_NAND2_X1 (row U1 of ``doc/design_review.rst``). It can only be caught on a row that the clean cell passes, and the clean cell misses ``nsd_bsttl_nand2`` at three corners, so neither the patch to the layout nor its ``[[fault]]`` entry is written yet. Both stand in ``signoff/pending``. On the cell before the redesign (commit 73754ba), with the capacitor added to the extracted netlist (``python -m jutrack.leakage --cap n1 tt 1.2 25 FOLDER``, and ``--cap n2``), the bench gave at tt:
+The plan's fault adds 4 fF between n1 and VSS of JU_BSTTL_NAND2_X1. Row U1 of ``doc/design_review.rst`` set it at 2 fF, and the plan's later review sized it from the bound of ``nsd_bsttl_nand2``, because a smaller capacitor on a cell that passes the row can leave sigma unchanged. It can only be caught on a row that the clean cell passes, and the clean cell misses ``nsd_bsttl_nand2`` at three corners, so neither the patch to the layout nor its ``[[fault]]`` entry is written yet. Both stand in ``signoff/pending``. On the cell before the redesign (commit 73754ba), with the capacitor added to the extracted netlist (``python -m jutrack.leakage --cap n1 tt 1.2 25 FOLDER``, and ``--cap n2``), the bench gave at tt:
 
 ================ =========== ========= ========= ================
 copy             mean (fJ)   NSD (%)   NED (%)   nsd_bsttl_nand2
